@@ -1,0 +1,69 @@
+giatherm channel: power-up, reset, then 256 counted cycles with swap at the half
+*-------------------------------------------------------------------------------
+* channel.sp  whole modulator on transistors at the corner's own temperature
+*-------------------------------------------------------------------------------
+* The supply ramps up in 1 us from a discharged state (uic: the switched-
+* capacitor nodes have no DC operating point). rst holds the integrators
+* while the front end settles and is released 10 ns before a clk falling
+* edge, so the first strobe after reset follows an integration; a strobe on a
+* reset, exactly balanced input is a metastable case the simulator cannot
+* resolve. Counting starts with that p2. swap rises on the rising clk edge
+* before counted cycle 128.
+* Figures come from benches/post/channel.tcl, which reads channel.dat.
+
+* KLU: the default sparse solver stopped these runs with 'timestep too
+* small' at clk edges, with the npn pair (or even a plain diode in its place)
+* named as the trouble.
+.options method=trap reltol=1e-3 klu
+
+.include cells/int1_core.spice
+.include cells/int2.spice
+.include cells/giatherm.spice
+
+*--- supply and reference --------------------------------------------------------
+vsup   vsrc  0     pwl(0 0 1u {vdd})
+rsup   vsrc  vdd   1
+cdec   vdd   0     100p
+iref   iref  0     pwl(0 0 1u 5u)
+rref   iref  0     10meg
+cref   iref  0     1p
+
+*--- clock, reset, swap ------------------------------------------------------------
+* clk rises at 0: p1 in the first half of each 400 ns cycle
+vclk   clks  0     pulse(0 {vdd} 0 1n 1n 199n 400n)
+rclk   clks  clk   100
+vrst   rsts  0     pwl(0 {vdd} 6190n {vdd} 6191n 0)
+rrst   rsts  rst   1k
+vswap  swaps 0     pwl(0 0 57200n 0 57201n {vdd})
+rswap  swaps swap  1k
+
+*--- trim code 16 ----------------------------------------------------------------
+vtrh   trh   0     {vdd}
+rt4    trh   t4    1k
+rt3    0     t3    1k
+rt2    0     t2    1k
+rt1    0     t1    1k
+rt0    0     t0    1k
+
+*--- device under test and the counter's input load -----------------------------
+xdut   vdd 0 iref clk rst swap t4 t3 t2 t1 t0 bs bs_b giatherm
+cbs    bs    0     20f
+cbsb   bs_b  0     20f
+
+.control
+save v(clk) v(rst) v(swap) v(bs) i(vsup) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p)
++ v(xdut.v2n) v(xdut.xi1.sump) v(xdut.xi1.sumn)
+tran 20n 108.4u uic
+let clk   = v(clk)
+let rst   = v(rst)
+let swap  = v(swap)
+let bs    = v(bs)
+let idd   = -i(vsup)
+let v1d   = v(xdut.v1p) - v(xdut.v1n)
+let v2d   = v(xdut.v2p) - v(xdut.v2n)
+let sumcm = (v(xdut.xi1.sump) + v(xdut.xi1.sumn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat clk rst swap bs idd v1d v2d sumcm
+.endc
+.end

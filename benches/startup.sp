@@ -1,0 +1,63 @@
+giatherm startup: 10 us supply ramp from a fully discharged state
+*-------------------------------------------------------------------------------
+* startup.sp  start-up of the whole modulator
+*-------------------------------------------------------------------------------
+* Every node starts at 0 V (uic). The reference current ramps with the supply,
+* and clk and rst reach the macro through inverters on the ramping supply, as
+* a clock buffer and a power-on reset would. rst is released at 12.19 us,
+* 10 ns before a clk falling edge, as in the channel bench. Figures: benches/post/startup.tcl.
+
+* KLU: the default sparse solver stops whole-channel transients with
+* 'timestep too small' at clk edges.
+.options method=trap reltol=1e-3 klu
+
+.include cells/int1_core.spice
+.include cells/int2.spice
+.include cells/giatherm.spice
+
+*--- ramping supply and reference ---------------------------------------------------
+vsup   vsrc  0     pwl(0 0 10u {vdd})
+rsup   vsrc  vdd   1
+cdec   vdd   0     100p
+iref   iref  0     pwl(0 0 10u 5u)
+rref   iref  0     10meg
+cref   iref  0     1p
+
+*--- clock and reset buffers on the macro's supply -----------------------------------
+vclk   clks  0     pulse(0 {vdd} 0 1n 1n 199n 400n)
+rclk   clks  clkb  100
+xc1n   clki  clkb  0     0     sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc1p   clki  clkb  vdd   vdd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2n   clk   clki  0     0     sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2p   clk   clki  vdd   vdd   sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vrst   rsts  0     pwl(0 0 12.19u 0 12.191u {vdd})
+rrst   rsts  rstb  1k
+xr1n   rst   rstb  0     0     sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xr1p   rst   rstb  vdd   vdd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+rswap  0     swap  1k
+
+*--- trim code 16 --------------------------------------------------------------------
+rt4    vdd   t4    1k
+rt3    0     t3    1k
+rt2    0     t2    1k
+rt1    0     t1    1k
+rt0    0     t0    1k
+
+xdut   vdd 0 iref clk rst swap t4 t3 t2 t1 t0 bs bs_b giatherm
+cbs    bs    0     20f
+cbsb   bs_b  0     20f
+
+.control
+save v(bs) v(rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.xi1.sump)
++ v(xdut.xi1.sumn)
+tran 5n 32u uic
+let bs    = v(bs)
+let rst   = v(rst)
+let v1cm  = (v(xdut.v1p) + v(xdut.v1n)) / 2
+let v2cm  = (v(xdut.v2p) + v(xdut.v2n)) / 2
+let sumcm = (v(xdut.xi1.sump) + v(xdut.xi1.sumn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat bs rst v1cm v2cm sumcm
+.endc
+.end

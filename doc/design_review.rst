@@ -1,0 +1,161 @@
+=====================================
+giatherm design review findings
+=====================================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation with the kit's model parameters. Each finding was fixed in the
+plan. The table gives the failing case, its severity, the fix and the test or
+run that covers it in this project now. Parts that are not built yet are
+named as such and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 24 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The first OTA's offset adds Cs·Vos every cycle. A 1 mV offset (about
+       one sigma for a folded cascode) costs about 0.9 C after trim.
+     - high
+     - ``swap`` exchanges the npn pair, inverts the first integrator's input
+       connections and inverts the comparator's sense for the second half of
+       every conversion.
+     - The channel bench raises ``swap`` after 128 of its 256 counted cycles
+       and prints the mean of each half. The offset-driven error on the model
+       (model_error with and without swap) waits for the model.
+   * - R2
+     - With B = 273 K every reading is about 9.7 C high, beyond the trim range,
+       because VREF rises about 110 ppm/K.
+     - high
+     - A and B come from a straight-line fit of the typical corner from -40
+       to 85 C.
+     - ``make scaling`` (scripts/fit_scaling.tcl) writes model/scaling.spice,
+       which CI rebuilds and compares. The function rows judge the channel's
+       reading. The untrimmed 27 C reading check waits for model_error.
+   * - R3
+     - A ripple edge a few ns before a sampling instant kicks vbe_l by about
+       2.5 mV through the mirror's supply coupling, 20 dB short of the row.
+     - high
+     - vbe_l and vbe_h are decoupled to vss (6 pF and 48 pF of MOS
+       capacitance) so their supply coupling stays below 0.5 %.
+     - The ripple bench puts edges 0, 5 and 20 ns before the clk falling
+       edge, in both directions, so before both p1 and p2 fall.
+   * - R4
+     - A strobe at the end of p1 adds a second cycle of loop delay, which
+       makes the loop unstable for Cs2/Cint2 = 1 and triples the residue.
+     - high
+     - The comparator is strobed in the gap after p2 falls; both branches
+       sample every p1 and bs picks the branch in the next p2.
+     - The phase_timing bench prints the strobe position against p2 and p1.
+       The channel bench prints the peak swings of v1 and v2. The model
+       comparison (model_agreement) waits for the model.
+   * - R5
+     - A 80 uS OTA left out the feedback network's load and settles in
+       187 ns, over the 180 ns row.
+     - high
+     - Load of 1.3 pF a side, gm at least 125 uS at fast_hot, unity-gain
+       frequency measured with the network in place.
+     - int1_settle with int2 as the load; int1_loop prints the loaded
+       unity-gain frequency.
+   * - R6
+     - Reset switches across Cint would pull the OTA inputs to vdd/2 and
+       starve the PMOS pair at 1.08 V.
+     - medium
+     - ``rst`` ties the summing nodes to vcm_in and shorts the outputs.
+     - The channel and startup benches print the summing-node common mode
+       one cycle after reset (sum_cm_mv).
+   * - R7
+     - A 0.1 C quantization line is below one count, and the residue counts
+       twice.
+     - medium
+     - Budget 2 x 0.17 C for the residue and half a trim step.
+     - model_error, not built yet.
+   * - R8
+     - The run-time budget was an order of magnitude low.
+     - medium
+     - Budget in CPU minutes; whole-channel runs capped at 6 minutes.
+     - CI prints each bench's time; the README records the CI time.
+   * - R9
+     - One Nx = 10 npn a side left 30 mV of headroom margin.
+     - medium
+     - Four Nx = 10 instances a side.
+     - The headroom bench at trim code 31 on the 8x output.
+   * - R10
+     - The trim clamps silently when the needed code lies beyond 0 or 31.
+     - medium
+     - The trim procedure reports such a part as out of range and exits
+       non-zero.
+     - The trim procedure and its self-test, not built yet.
+   * - R11
+     - α with 25 fF units has 0.13 % sigma, about 0.2 C.
+     - low
+     - α line of 0.2 C in the error budget.
+     - model_error, which takes each sample's capacitor values, not built
+       yet.
+
+2. Findings of the second review
+================================
+
+A second reading of the plan and the specification found five more cases.
+Each was checked against the circuit as it stands, by the shortest run that
+shows it where a part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 24 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The swapped half of each conversion never ran on transistors. A
+       comparator whose sense inversion is missing or reversed would pass
+       every transistor bench and turn the loop positive at cycle 2048.
+     - high
+     - The channel bench raises ``swap`` on a rising clk edge after 128 of
+       its 256 counted cycles.
+     - The channel bench fails unless swap is low for the first half and high
+       for the second, and prints each half's mean. Comparing each half with
+       the model waits for the model.
+   * - S2
+     - The phase margin was planned for the ΔVBE branch only. With bs = 1 only
+       Cv joins the summing node, the feedback factor rises from 0.6 to
+       0.82 and the crossover rises by about 1.65 times.
+     - high
+     - The OTA is compensated for the bs = 1 case (100 fF a side).
+     - int1_loop runs bs = 0 and bs = 1 for both loops and prints the lower
+       margin of each.
+   * - S3
+     - A temperature-error row that trims and reads each part at its own
+       corner's supply hides the supply sensitivity of the trimmed current.
+     - medium
+     - Trim at 1.2 V, then read with that code at 1.08, 1.2 and 1.32 V, and
+       add a supply line to the error budget.
+     - model_error, not built yet; the rule stands in signoff/pending. The
+       front end moves VBE by 0.66 mV from 1.08 to 1.32 V at code 16 (raw
+       front-end run, typical process, 27 C).
+   * - S4
+     - At trim code 0 and 85 C the vbe_l time constant is about 97 ns, so the
+       front end is still settling at the sampling instant, an error of about
+       0.5 C that changes sign with temperature and is not in the model.
+     - medium
+     - Simulate the front end with the clocked switches at the end codes and
+       temperatures, and pass the sampled errors and injected charge to the
+       model.
+     - Not built yet (the model); listed in signoff/pending.
+   * - S5
+     - Rows called extracted would leave out the wiring between the core's
+       leaves, about 0.1 pF an output, which can move settling past 180 ns.
+     - medium
+     - Run int1_settle on the extracted whole core and add the inter-leaf
+       capacitances to int1_loop.
+     - Not built yet (the drawn core); listed in signoff/pending.

@@ -1,0 +1,3 @@
+* test scaling file
+.param scale_a = 650
+.param scale_b = 282.5
