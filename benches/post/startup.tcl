@@ -3,34 +3,58 @@
 #-------------------------------------------------------------------------------
 # Usage: tclsh benches/post/startup.tcl [DATA]
 # Settled: both output common modes stay within 20 mV of their final values
-# (the mean of the last 2 us) and the bitstream has risen and fallen since.
+# and the bitstream has risen and fallen since. The common modes are sampled
+# once a cycle, 150 ns after each clk rise (mid p1, where the integrators
+# hold), so switching spikes inside a cycle do not count; the final value is
+# the mean of the last five samples. A common mode counts as settled from the
+# first sample after its last one outside the band.
 
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval startup {
     variable band  0.02
-    variable tail  2e-6
+    variable tail  5
+    variable delay 150e-9
 }
 
-proc startup::settled {times values} {
+# Sample times: 150 ns after every clk rise that leaves room in the record.
+proc startup::instants {data vdd} {
+    variable delay
+    set t [wave::column $data time]
+    set stop [lindex $t end]
+    set instants {}
+    foreach edge [wave::crossings $t [wave::column $data clk] [expr {$vdd / 2.0}] rise] {
+        if {$edge + $delay <= $stop} { lappend instants [expr {$edge + $delay}] }
+    }
+    if {[llength $instants] < 10} { error "startup: fewer than ten clk cycles in the record" }
+    return $instants
+}
+
+proc startup::settled {times values instants} {
     variable band
     variable tail
-    set stop [lindex $times end]
-    set final [wave::average $times $values [expr {$stop - $tail}] $stop]
-    set drift [expr {[lindex $values end] - [wave::at $times $values [expr {$stop - $tail}]]}]
-    if {abs($drift) > $band / 2.0} { error "startup: a common mode has not settled by the end of the record" }
-    set last 0.0
-    foreach t $times v $values {
-        if {abs($v - $final) > $band} { set last $t }
+    set samples {}
+    foreach at $instants { lappend samples [wave::at $times $values $at] }
+    set last [lrange $samples end-[expr {$tail - 1}] end]
+    set final [expr {[tcl::mathop::+ {*}$last] / double($tail)}]
+    if {[tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last] > $band / 2.0} {
+        error "startup: a common mode has not settled by the end of the record"
     }
-    if {$last >= $stop - $tail} { error "startup: a common mode has not settled by the end of the record" }
-    return $last
+    set settled [lindex $instants 0]
+    foreach at $instants value $samples next [lrange $instants 1 end] {
+        if {abs($value - $final) > $band} {
+            if {$next eq ""} { error "startup: a common mode has not settled by the end of the record" }
+            set settled $next
+        }
+    }
+    return $settled
 }
 
 proc startup::measure {data vdd} {
     set t [wave::column $data time]
-    set cm1 [startup::settled $t [wave::column $data v1cm]]
-    set cm2 [startup::settled $t [wave::column $data v2cm]]
+    set instants [startup::instants $data $vdd]
+    set cm1 [startup::settled $t [wave::column $data v1cm] $instants]
+    set cm2 [startup::settled $t [wave::column $data v2cm] $instants]
     set since [expr {max($cm1, $cm2)}]
 
     set half [expr {$vdd / 2.0}]
