@@ -49,6 +49,7 @@ let t_p2_fall = -1
 let t_p2d_fall = -1
 let t_p1_rise = -1
 let t_strobe_rise = -1
+let t_strobe_fall = -1
 let i_avg = 1
 meas tran t_p1_fall     when v(p1)=$&half     fall=1 td=699n
 meas tran t_p1d_fall    when v(p1d)=$&half    fall=1 td=699n
@@ -58,10 +59,12 @@ meas tran t_p2_fall     when v(p2)=$&half     fall=1 td=899n
 meas tran t_p2d_fall    when v(p2d)=$&half    fall=1 td=899n
 meas tran t_p1_rise     when v(p1)=$&half     rise=1 td=899n
 meas tran t_strobe_rise when v(strobe)=$&half rise=1 td=899n
+meas tran t_strobe_fall when v(strobe)=$&half fall=1 td=899n
 meas tran i_avg         avg  i(Vdd) from=500n to=1300n
 
 let found = t_p1_fall gt 0 and t_p1d_fall gt 0 and t_p2_rise gt 0 and t_p2d_rise gt 0
 let found = found and t_p2_fall gt 0 and t_p2d_fall gt 0 and t_p1_rise gt 0 and t_strobe_rise gt 0
+let found = found and t_strobe_fall gt t_strobe_rise
 let found = found and i_avg lt 0
 if $?op_invalid
   let found = 0
@@ -76,6 +79,7 @@ else
   let window_ns           = (t_p2_fall - t_p2d_rise)*1e9
   let strobe_after_p2_ns  = (t_strobe_rise - t_p2_fall)*1e9
   let strobe_before_p1_ns = (t_p1_rise - t_strobe_rise)*1e9
+  let strobe_clear_ns     = (t_p1_rise - t_strobe_fall)*1e9
   let idd_ua              = -i_avg*1e6
   echo "p1_adv_ns = $&p1_adv_ns"
   echo "p2_adv_ns = $&p2_adv_ns"
@@ -84,6 +88,7 @@ else
   echo "window_ns = $&window_ns"
   echo "strobe_after_p2_ns = $&strobe_after_p2_ns"
   echo "strobe_before_p1_ns = $&strobe_before_p1_ns"
+  echo "strobe_clear_ns = $&strobe_clear_ns"
   echo "idd_ua = $&idd_ua"
 end
 .endc

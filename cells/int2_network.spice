@@ -76,20 +76,22 @@ xo_3     b2n   p1    vcm_in vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p p
 xo_4     b2n   p2    sum2n vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *--- adder switches ------------------------------------------------------------------
-* Tops and bottoms rest on vcm_out in p1; the bottoms join v1 and -v2 from p1d
-* falling to p1d rising, so the sum holds through p2 and the strobe after it.
+* Tops rest on vcm_out in p1, bottoms in p1d; the bottoms join v1 and -v2 from
+* p1d falling to p1d rising, so the sum holds through p2 and the strobe after
+* it. Resetting the bottoms on p1d rather than p1 keeps them from shorting v1
+* to vcm_out while p1db is still high.
 xa_t1n   cmpp  p1    vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa_t1p   cmpp  p1b   vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa_t2n   cmpn  p1    vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa_t2p   cmpn  p1b   vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa_r1n   e1p   p1    vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa_r1p   e1p   p1b   vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa_r2n   e2p   p1    vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa_r2p   e2p   p1b   vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa_r3n   e1n   p1    vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa_r3p   e1n   p1b   vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa_r4n   e2n   p1    vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa_r4p   e2n   p1b   vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa_r1n   e1p   p1d   vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_r1p   e1p   p1db  vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa_r2n   e2p   p1d   vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_r2p   e2p   p1db  vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa_r3n   e1n   p1d   vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_r3p   e1n   p1db  vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa_r4n   e2n   p1d   vcm_out vss sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_r4p   e2n   p1db  vcm_out vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa_s1n   e1p   p1db  v1p   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa_s1p   e1p   p1d   v1p   vdd   sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa_s2n   e2p   p1db  v2n   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

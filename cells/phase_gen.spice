@@ -98,12 +98,12 @@ XMPF2c   f2      h2      vdd     vdd  sg13_lv_pmos  w=0.5u   l=2.6u   ad=0.17p  
 *--- strobe ---------------------------------------------------------------------
 XMNT     p2n     p2      vss     vss  sg13_lv_nmos  w=0.3u   l=0.8u   ad=0.102p   as=0.102p   pd=1.28u   ps=1.28u   $ senses the loaded p2
 XMPT     p2n     p2      vdd     vdd  sg13_lv_pmos  w=0.7u   l=0.8u   ad=0.238p   as=0.238p   pd=2.08u   ps=2.08u
-XMNSa    strobe_n clkd    nS1     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   $ clk high, p2 low, p1d not yet high
+XMNSa    strobe_n clkd    nS1     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u   $ clk high, p2 low, p1 not yet started: ends before the adder resets
 XMNSb    nS1     p2n     nS2     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u
-XMNSc    nS2     f1      vss     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u
+XMNSc    nS2     a1      vss     vss  sg13_lv_nmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u
 XMPSa    strobe_n clkd    vdd     vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u
 XMPSb    strobe_n p2n     vdd     vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u
-XMPSc    strobe_n f1      vdd     vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u
+XMPSc    strobe_n a1      vdd     vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ad=0.204p   as=0.204p   pd=1.88u   ps=1.88u
 XMNS     strobe  strobe_n vss     vss  sg13_lv_nmos  w=0.5u   l=0.13u  ad=0.17p    as=0.17p    pd=1.68u   ps=1.68u   $ 50 fF, edge near 0.3 ns
 XMPS     strobe  strobe_n vdd     vdd  sg13_lv_pmos  w=1.2u   l=0.13u  ad=0.408p   as=0.408p   pd=3.08u   ps=3.08u
 

@@ -63,28 +63,79 @@ in the circuit or bench. Figures name the simulation that showed them.
    vbe_l and vbe_h to 0.69 %. Smaller top devices with their wells on their
    sources bring it to 0.45 %, at a cost of 11 mV of headroom.
 
-3. Whole-channel benches
+2.5 Front end slow to settle after power-up
+   vbe_l and vbe_h took 7 to 11 us to settle at typical, because the master
+   gate of the 1:8 mirror carries about 55 pF of gate and was charged by about
+   4 uA. A ripple run measured from 3.2 us saw a 16.5 mV spread in its clean
+   reference. The master now has twice the units, the trim chain uses smaller
+   units, and a start-up device pulls the master gate down until a copy of one
+   mirror unit carries 0.9 of its final current (2.4 to 4.0 us to 0.1 mV, raw
+   front-end power-up runs at the three corners).
+
+2.6 Start-up aids that overshoot or come late
+   Tripling the mirror master put 55 units of gate on the chain's last node,
+   fed by 1 uA, so the start-up device fired about 1 us late; smaller chain
+   units fixed it, with a 24-unit stage-1 diode to keep the current in budget.
+   A strong start-up device (2u/0.13u) overshot by 30 % at fast_hot; a weaker
+   1u/0.5u device settles in 2.4 us there.
+
+2.7 Self-heating of the npn pair in long transients
+   With the kit's self-heating on, whole-channel transients stopped with 'The
+   temperature limiting function received NaN'. Each device dissipates about
+   5 uW, well under 0.05 K, so self-heating is off in the front end (selft=0).
+
+3. Phase generator and comparator
+=================================
+
+3.1 Comparator offset that remembered the last decision
+   The NAND latch loaded the StrongARM outputs differently for each stored
+   state, an offset above 1 mV that followed the previous decision. Both
+   outputs now drive identical low-threshold inverters ahead of the latch.
+
+3.2 Strobe too late at slow_cold
+   A strobe taken from p2d falling left only about 3.4 ns before p1 rises and
+   resets the adder, while the latch needs about 3.6 ns to separate at
+   slow_cold. The strobe now follows p2 falling (0.7 to 1.0 ns after it).
+
+3.3 Decisions flipped by the adder's reset
+   In the first whole-channel run the bitstream went the wrong way whenever
+   the previous bit had the other value, even with 80 mV at the comparator.
+   The strobe stayed high for about 14 ns, past p1 rising, and the adder's
+   reset then drove the comparator input through zero and flipped the stored
+   decision. The adder's bottom plates also shorted v1 to vcm_out for a few ns
+   while p1 and p1db overlapped. The strobe now ends when p1 is about to rise
+   (0.3 ns ahead of it at typical, phase_timing), and the bottom plates reset
+   on p1d, after p1db has opened them from v1.
+
+4. Whole-channel benches
 ========================
 
-3.1 No DC operating point for the switched-capacitor loop
+4.1 No DC operating point for the switched-capacitor loop
    The CMFB and summing nodes connect only to capacitors and switch
    channels, so the operating point is undefined, and gmin and source stepping
    ended in NaN. The transient benches now power up from a discharged state
    (uic) with a 1 us supply ramp, as the startup bench does.
 
-3.2 Metastable first decision after reset
+4.2 Metastable first decision after reset
    With rst released on a rising clk edge, the first strobe saw exactly
    balanced inputs (both integrators shorted by the reset), and ngspice stopped
    with 'timestep too small'. rst is now released 10 ns before a clk falling
    edge, so an integration always precedes the first strobe.
 
-3.3 Front end slow to settle after power-up
-   vbe_l and vbe_h took 7 to 9 us to settle at typical, because the master
-   gate of the 1:8 mirror carries about 55 pF of gate and is charged by about
-   4 uA. A ripple run measured from 3.2 us saw a 16.5 mV spread in its clean
-   reference. The benches hold reset for 10 us.
-
-3.4 Input-source impedance in int1_settle
+4.3 Input-source impedance in int1_settle
    The first version fed vbe_h through 6.5 kohm into 48 pF, and the 312 ns
    recovery of that node dominated the settling (794 ns at slow_cold). The
    bench now uses stiff 200 ohm sources, so it measures the integrator.
+
+4.4 Common mode read through switching spikes
+   The startup bench first took every point of the output common modes and
+   reported 22 us at typical, set by spikes inside a cycle when int2
+   integrates. The common modes are now sampled once a cycle in mid p1, where
+   the integrators hold (12.8 us at typical).
+
+4.5 Timestep failures at the npn pair
+   Whole-channel transients stopped with 'timestep too small' at the npn pair,
+   at random times and usually at a clk edge. A plain diode in place of each
+   npn failed alike. KLU and a plain supply source at the macro's pins delayed
+   the failure (from about 10 us to 91 us) but did not remove it. See the
+   pending list for the state of this item.

@@ -11,7 +11,7 @@ source [file join $root benches post startup.tcl]
 # 0.05 us grid to 30 us, clk high in the first half of each 0.4 us cycle.
 # Each common mode rises from 0 to 0.6 V as a ramp that ends at end1 or end2,
 # with a 50 mV spike in the second half of every cycle; bs toggles every
-# 0.4 us from toggle on; rst falls at 12 us.
+# 0.4 us from toggle on; rst follows the supply ramp and falls at 12 us.
 proc record {end1 end2 toggle {release 1}} {
     set names {time clk bs rst v1cm v2cm sumcm}
     set d [dict create names $names]
@@ -26,7 +26,10 @@ proc record {end1 end2 toggle {release 1}} {
         lappend col(v2cm) [expr {0.6 * min(1.0, $t / $end2) + $spike}]
         set n [expr {int(floor(($t - $toggle) / 4e-7 + 1e-9))}]
         lappend col(bs) [expr {$t >= $toggle && $n % 2 == 0 ? 1.2 : 0.0}]
-        lappend col(rst) [expr {$release && $t >= 12e-6 ? 0.0 : 1.2}]
+        # rst follows a 10 us supply ramp and wanders across vdd/2 near 5 us
+        set r [expr {$release && $t >= 12e-6 ? 0.0 : 1.2 * min(1.0, $t / 10e-6)}]
+        if {$t > 4.9e-6 && $t < 5.1e-6} { set r [expr {$r + ($i % 2 ? -0.02 : 0.02)}] }
+        lappend col(rst) $r
         lappend col(sumcm) 0.3
     }
     foreach name $names { dict set d $name $col($name) }

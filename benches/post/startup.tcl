@@ -68,7 +68,15 @@ proc startup::measure {data vdd} {
     }
     set toggled [expr {max([lindex $rises 0], [lindex $falls 0])}]
 
-    set release [wave::crossings $t [wave::column $data rst] $half fall]
+    # rst follows the ramping supply, so it may wander across vdd/2 during the
+    # ramp; a release is a fall from above 0.9 vdd 100 ns earlier.
+    set rst [wave::column $data rst]
+    set release {}
+    foreach edge [wave::crossings $t $rst $half fall] {
+        if {$edge - 100e-9 >= [lindex $t 0] && [wave::at $t $rst [expr {$edge - 100e-9}]] > 0.9 * $vdd} {
+            lappend release $edge
+        }
+    }
     if {[llength $release] != 1} { error "startup: expected one rst release" }
     set sumcm [wave::at $t [wave::column $data sumcm] [expr {[lindex $release 0] + 400e-9}]]
     return [list $toggled $cm1 $cm2 $sumcm]
