@@ -39,5 +39,48 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
+#--- layout --------------------------------------------------------------------
+# The drawn first-integrator core in build/layout/, and its picture for the datasheet
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1_core.tcl
+	cd build/layout && klayout -zz -r ../../layout/rhigh_marks.py -rd files="ota.gds int1_core.gds"
+
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/int1_core.gds -rd png=doc/int1_core_layout.png
+
+#--- own rule checks -----------------------------------------------------------
+# LU.b and wide-metal spacing on the drawn first-integrator core
+.PHONY: rules
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+rules:
+	$(PYTHON) layout/rules.py build/layout/int1_core.gds int1_core
+
+#--- corner crossings ----------------------------------------------------------
+# Outside CI. Two benches run at a time, each through every crossing in turn,
+# since the runs of one bench share a build folder. Each log in build/crossings/
+# ends with the head of its deck, which shows the models, supply and temperature.
+CROSSINGS        := benches/crossings/crossings.toml
+CROSSING_BENCHES := headroom ota_ac int1_loop int2_loop phase_timing \
+                    comparator_decision int1_settle
+CROSSING_CORNERS := slow_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
+CROSSING_RUNS    := $(CROSSING_BENCHES:%=crossing-%)
+.PHONY: crossings $(CROSSING_RUNS)
+
+crossings:
+	$(MAKE) -k -j2 $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing-%:
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	    log=build/crossings/$*.$$corner.log; \
+	    signoff sim $(CROSSINGS) $* --corner $$corner > $$log 2>&1 || status=1; \
+	    head -n 11 build/signoff/crossings.sim.$*/spec/$*/$$corner/run.sp >> $$log; \
+	    echo "--- $* $$corner"; grep -E '^($*|row) ' $$log || tail -n 5 $$log; \
+	done; exit $$status
+
 clean:
 	rm -rf build

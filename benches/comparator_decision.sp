@@ -37,14 +37,23 @@ Vodd_n   drv_a_n  vcm      pulse(0 -0.5m 320n 1n 1n 279n 800n)
 Veven_n  drv_n    drv_a_n  pulse(0  0.5m 720n 1n 1n 279n 800n)
 Cadd_p   drv_p    cmpp     150f
 Cadd_n   drv_n    cmpn     150f
-Sreset_p cmpp     vcm      p1       0        adder_reset
-Sreset_n cmpn     vcm      p1       0        adder_reset
-.model adder_reset sw vt=0.5 vh=0.05 ron=1k roff=1e13
+* reset gates as in the adder
+Xrst_pn  cmpp     p1       vcm      0        sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrst_pp  cmpp     p1b      vcm      vdd_blk  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrst_nn  cmpn     p1       vcm      0        sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrst_np  cmpn     p1b      vcm      vdd_blk  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 *--- device under test ---------------------------------------------------------
 Xcmp     cmpp cmpn strobe rst swap bs bs_b vdd_blk 0 comparator
 Cbs      bs       0        100f
 Cbs_b    bs_b     0        100f
+
+*--- starting state -------------------------------------------------------------
+* clk low: p2 high, p1 low, latch precharged and cleared by rst. Without these
+* guesses the operating point is found only by source stepping or not at all.
+.nodeset v(xpg.a1)={vdd} v(xpg.b1)=0 v(xpg.c1)=0 v(xpg.g1)={vdd} v(xpg.h1)=0 v(xpg.f1)={vdd}
+.nodeset v(xpg.a2)=0 v(xpg.b2)={vdd} v(xpg.c2)={vdd} v(xpg.g2)=0 v(xpg.h2)={vdd} v(xpg.f2)=0
+.nodeset v(xcmp.xp)={vdd} v(xcmp.xn)={vdd} v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 *--- measurement ---------------------------------------------------------------
 .control

@@ -22,6 +22,12 @@ Cp2d     p2d      0        0.4p
 Cp2db    p2db     0        0.4p
 Cstrobe  strobe   0        50f
 
+*--- starting state -------------------------------------------------------------
+* clk low: p2 high and p1 low. Without these guesses the operating point is
+* found only by source stepping or not at all.
+.nodeset v(xpg.a1)={vdd} v(xpg.b1)=0 v(xpg.c1)=0 v(xpg.g1)={vdd} v(xpg.h1)=0 v(xpg.f1)={vdd}
+.nodeset v(xpg.a2)=0 v(xpg.b2)={vdd} v(xpg.c2)={vdd} v(xpg.g2)=0 v(xpg.h2)={vdd} v(xpg.f2)=0
+
 *--- measurement ---------------------------------------------------------------
 .control
 set num_threads=1

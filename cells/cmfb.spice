@@ -36,11 +36,4 @@ XM6P  rbot_n p2b outn     vdd sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p
 XM7N  rtop_p p2  cmfb     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM8N  rtop_n p2  cmfb     vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-*--- wire loads -----------------------------------------------------------------
-CW1   cmfb   vss 3f
-CW2   rtop_p vss 1f
-CW3   rtop_n vss 1f
-CW4   rbot_p vss 1f
-CW5   rbot_n vss 1f
-
 .ends cmfb

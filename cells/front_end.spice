@@ -232,6 +232,12 @@ xpah2   vbe_h    swap_b   npn_a    vbe_h    sg13_lv_pmos w=8u     l=0.13u ad=2.7
 xcl     vss      vbe_l    vss      vss      sg13_lv_nmos w=10u    l=10u   ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u  m=5
 xch     vss      vbe_h    vss      vss      sg13_lv_nmos w=10u    l=10u   ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u  m=40
 
+* vdd coupling balance on vbe_h
+* The first integrator's input switches couple about 2.5 fC from a 50 mV supply
+* step into vbe_l and vbe_h alike, which moves vbe_l eight times as far. 280 fF
+* from vdd restores the 1:8 coupling ratio, so the step stays common mode.
+xcbh    vbe_h    vdd      cap_cmim w=13.7u l=13.7u
+
 *--- wire ------------------------------------------------------------------------
 cw0     gate1    vss      2f
 cw1     gate2    vss      2f

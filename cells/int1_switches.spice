@@ -125,17 +125,4 @@ xr_s2    sumn  rst   vcm_in vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p p
 xr_on    outp  rst   outn  vss   sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr_op    outp  rstb  outn  vdd   sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-*--- estimated wiring ----------------------------------------------------------------
-cw_fa    fa    vss   8f
-cw_fab   fab   vss   8f
-cw_fb    fb    vss   8f
-cw_fbb   fbb   vss   8f
-cw_gds   gds   vss   5f
-cw_gvs   gvs   vss   5f
-cw_gdc   gdc   vss   5f
-cw_gvc   gvc   vss   5f
-cw_swq   swq   vss   20f
-cw_swqb  swqb  vss   20f
-cw_lx    lx    vss   1f
-
 .ends int1_switches

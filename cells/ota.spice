@@ -85,19 +85,4 @@ XMGO2 boost_n  gdio_n   vss    vss  sg13_lv_nmos w=1u  l=2u   ng=1  ad=0.34p as=
 XCC1  outp     vss                  cap_cmim w=8.2u l=8.2u
 XCC2  outn     vss                  cap_cmim w=8.2u l=8.2u
 
-*--- wire loads -----------------------------------------------------------------
-CW1   fold_p   vss  5f
-CW2   fold_n   vss  5f
-CW3   tail     vss  5f
-CW4   src_p    vss  3f
-CW5   src_n    vss  3f
-CW6   boost_p  vss  2f
-CW7   boost_n  vss  2f
-CW8   bias_p   vss  5f
-CW9   bias_nc  vss  3f
-CW10  bias_pc  vss  3f
-CW11  vref     vss  2f
-CW12  outp     vss  5f
-CW13  outn     vss  5f
-
 .ends ota

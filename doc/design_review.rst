@@ -28,8 +28,11 @@ named as such and stand in signoff/pending.
        connections and inverts the comparator's sense for the second half of
        every conversion.
      - The channel bench raises ``swap`` after 128 of its 256 counted cycles
-       and prints the mean of each half. The offset-driven error on the model
-       (model_error with and without swap) waits for the model.
+       and prints the mean of each half; the swap_halves row holds their
+       difference to two counts of 128. The planted fault
+       comparator_swap_lost (the comparator's sense no longer follows
+       ``swap``) fails comparator_errors. The offset-driven error on the
+       model (model_error with and without swap) waits for the model.
    * - R2
      - With B = 273 K every reading is about 9.7 C high, beyond the trim range,
        because VREF rises about 110 ppm/K.
@@ -124,8 +127,10 @@ shows it where a part exists.
      - The channel bench raises ``swap`` on a rising clk edge after 128 of
        its 256 counted cycles.
      - The channel bench fails unless swap is low for the first half and high
-       for the second, and prints each half's mean. Comparing each half with
-       the model waits for the model.
+       for the second, prints each half's mean, and the swap_halves row holds
+       their difference to two counts of 128 at every corner. The planted
+       fault comparator_swap_lost fails comparator_errors. Comparing each
+       half with the model waits for the model.
    * - S2
      - The phase margin was planned for the ΔVBE branch only. With bs = 1 only
        Cv joins the summing node, the feedback factor rises from 0.6 to
@@ -158,4 +163,8 @@ shows it where a part exists.
      - medium
      - Run int1_settle on the extracted whole core and add the inter-leaf
        capacitances to int1_loop.
-     - Not built yet (the drawn core); listed in signoff/pending.
+     - int1_settle runs on the whole extracted core, with its wiring between
+       leaves, in signoff/int1_core.toml (row int1_settling_extracted). The
+       models configuration simulates the four drawn leaves from their own
+       extractions. Adding the wiring between leaves to int1_loop is not done
+       yet and stands in signoff/pending.

@@ -139,3 +139,74 @@ in the circuit or bench. Figures name the simulation that showed them.
    npn failed alike. KLU and a plain supply source at the macro's pins delayed
    the failure (from about 10 us to 91 us) but did not remove it. See the
    pending list for the state of this item.
+
+5. Drawn core
+=============
+
+5.1 Gate via against the source and drain vias
+   On narrow devices the kit's generator places its gate via 0.12 um from the
+   source and drain vias (M2.b). The layout script draws every gate out on
+   Metal1 first and puts its own via there.
+
+5.2 Source and drain Metal1 below the minimum area
+   The 0.3 um devices leave too little Metal1 on each source and drain column
+   (M1.d). The script adds Metal1 on every column.
+
+5.3 Old cells reloaded by a rerun
+   A second run of the layout script loaded the .mag files of the first and
+   drew on top of them, which showed as false thick-oxide and buried-layer
+   errors. The script deletes its own .mag and .ext files before it draws.
+
+5.4 rhigh not recognised by the extractor
+   Magic writes the rhigh resistor without its EXTBlock and nSD layers and
+   loses its pSD inside the core hierarchy, so the resistor was not extracted.
+   layout/rhigh_marks.py adds the three layers over the resistor poly (grown by
+   0.18 um) in the written GDS, and the resistor keeps 0.6 um clear for EXTB.c.
+
+5.5 Short stubs and tracks
+   Stubs, tracks and via ends shorter than the kit's minimum lengths failed
+   M2.d, M3.d and V3.c1. Stubs are now at least 0.75 um and tracks 0.8 um.
+
+5.6 Tracks of only one leaf in the core channel
+   An overwritten variable in the core section drew channel tracks for the
+   nets of the last leaf only, which LVS showed as opens. The variable was
+   renamed.
+
+5.7 Summing-node coupling
+   Long parallel tracks to side spines coupled dip to sump by 167 fF. The
+   first extracted settling run gave a 510 mV step and 213 to 280 ns, against
+   180 ns. Spines now sit at the centre of their terminals, the array's track
+   order shields each Cs top-plate track from its own bottom-plate track with
+   vss, and moving plates and outputs are kept apart from top plates and
+   summing nodes. Each summing node still carries about 420 fF, mostly to vss,
+   so the extracted core settles in 121 to 127 ns (int1_core configuration)
+   against 66 to 91 ns on the schematic.
+
+6. Project rule script
+======================
+
+6.1 Two wide lines not counted
+   Two wide lines closer than the wide-line space were not counted, because
+   KLayout's shielded separation check takes the wide region's edges, which lie
+   on the metal's own edges, as shields. The script turns shielding off and
+   merges the markers, and the test m1-both-wide covers the case.
+
+7. Supply ripple
+================
+
+7.1 Supply steps through the input switches
+   The first integrator's input switches couple supply steps into vbe_l and
+   vbe_h with about equal charge (2.5 fC for 50 mV). vbe_h carries eight times
+   the capacitance and transconductance, so vbe_l moved eight times as far,
+   up to 280 uV of dVBE at the sampling edge at slow_cold. 280 fF of MIM from
+   vdd to vbe_h restores the 1:8 coupling ratio, and the kicks at p1 falling
+   dropped to about 35 uV (ripple bench copies with one path quieted at a
+   time, slow_cold).
+
+7.2 OTA supply rejection
+   With the OTAs and CMFBs of both integrators on a clean supply the ripple
+   error at slow_cold falls from 432 uV to 133 uV, so the OTA path dominates
+   what remains. In the OTA, bias_p follows vdd to 94 % and the folding nodes
+   dip and overshoot by about 10 mV. Decoupling bias_p, bias_pc and bias_nc
+   (1 pF, 0.48 pF, 0.48 pF) in a copy reached 44.15 dB nominal and made other
+   ripple phases worse, so it was not kept. Not fixed yet.

@@ -94,11 +94,4 @@ for {set r -1} {$r <= $rows} {incr r} {
     }
 }
 puts ""
-puts "*--- estimated plate parasitics and wiring --------------------------------------"
-puts "* Bottom plates about 2 fF a unit to substrate plus 6 fF of wire; top plates wire only."
-foreach {node c} {dip 46f din 46f vip 10f vin 10f dop 8f don 8f vop 5f von 5f
-                 sump 10f sumn 10f outp 86f outn 86f} {
-    puts [format "cw_%-5s %-5s vss %s" $node $node $c]
-}
-puts ""
 puts ".ends int1_caps"

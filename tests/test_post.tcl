@@ -125,9 +125,9 @@ test channel-halves-order {unequal halves in both orders} -body {
     set ra [run_main $a [file join $cases scaling_good.spice]]
     synthetic $b {1 1 1 0} 1.2 258 130 {1 0 0 0}
     set rb [run_main $b [file join $cases scaling_good.spice]]
-    list [dict get $ra mean_swap_low] [dict get $ra mean_swap_high] \
-         [dict get $rb mean_swap_low] [dict get $rb mean_swap_high]
-} -result {0.25 0.75 0.75 0.25}
+    list [dict get $ra mean_swap_low] [dict get $ra mean_swap_high] [dict get $ra swap_delta] \
+         [dict get $rb mean_swap_low] [dict get $rb mean_swap_high] [dict get $rb swap_delta]
+} -result {0.25 0.75 0.5 0.75 0.25 0.5}
 
 test channel-peak {the swing peak is the largest magnitude, negative included} -body {
     set path [file join [temporaryDirectory] ch5.dat]

@@ -83,8 +83,11 @@ proc channel::main {argv} {
 
     wave::figure ones           [tcl::mathop::+ {*}$bits] %d
     wave::figure mean           $mean
-    wave::figure mean_swap_low  [channel::mean $first]
-    wave::figure mean_swap_high [channel::mean $second]
+    set low  [channel::mean $first]
+    set high [channel::mean $second]
+    wave::figure mean_swap_low  $low
+    wave::figure mean_swap_high $high
+    wave::figure swap_delta     [expr {abs($high - $low)}]
     wave::figure reading_c      $reading %.3f
     wave::figure reading_error_c [expr {abs($reading - $temp)}] %.3f
 

@@ -94,20 +94,27 @@ procedure and flow are not built yet.
 
 ## 4. Use
 
-The project needs ngspice, Tcl (tclsh with tcltest), make, the IHP SG13G2
-kit under PDK_ROOT, and `signoff`, the sign-off command installed on the
-design machines. Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice, Magic, KLayout with its Python module, Tcl
+(tclsh with tcltest), make, the IHP SG13G2 kit under PDK_ROOT, and
+`signoff`, the sign-off command installed on the design machines. Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending.
 
 From a fresh clone:
 
+    make layout       # draws the first-integrator core into build/layout/
     make channel      # the whole channel at the typical corner: prints its mean and reading
     make test         # the project's own tests
+    make rules        # the project's LU.b and wide-metal spacing count on the drawn core
 
-Other targets: `make sim BENCH=ota_ac CORNER=slow_cold` runs one bench at one
-corner, `make signoff` runs the whole sign-off, `make scaling` refits the
-temperature scaling and `make generated` checks that every generated file
-matches its generator. CI runs .ci/run.
+The drawn leaves are simulated from their extraction, so `make layout` comes
+before any bench. Other targets: `make sim BENCH=ota_ac CORNER=slow_cold` runs
+one bench at one corner, `make signoff` runs the models configuration,
+`make scaling` refits the temperature scaling, `make generated` checks that
+every generated file matches its generator, `make layout-png` redraws the
+picture of the core, and `make crossings` runs the block benches at the corner
+crossings (outside CI, results in doc/crossings.rst). CI runs .ci/run, which
+signs off both configurations in signoff/.
 
 ## 5. Open items
 
@@ -120,9 +127,10 @@ prints that list.
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the level netlists int1_core, int2 and giatherm |
-| benches/ | ngspice testbenches; benches/post/ holds the Tcl scripts that turn their records into figures |
+| benches/ | ngspice testbenches; benches/post/ holds the Tcl scripts that turn their records into figures, benches/crossings/ the crossing corners |
+| layout/ | the Magic script that draws the first-integrator core, the project's rule script and the picture script |
 | model/ | the fitted temperature scaling (generated) |
 | scripts/ | generators of regular netlists, stimuli and the scaling fit |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests, with inputs in tests/cases/ |
-| doc/ | design review findings and design failure notes |
+| signoff/ | the two sign-off configurations (models, and the drawn core), the locked limits and the pending list |
+| tests/ | the project's own tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design review findings, design failure notes, corner crossings and the core's picture |
