@@ -303,12 +303,12 @@ Gmin stepping and source stepping failed for both operating points of the
 run. ngspice's transient fallback finished the first one, the bench's own
 ``op``, and then failed with "timestep too small" on the initial point of the
 transient with nan node voltages, so the bench printed no figure. This is
-the operating-point fallback of the op_fallback entry in signoff/pending, which
-at this crossing fails outright. The circuit was not changed.
+the operating-point fallback that the bench then had, which at this crossing
+failed outright. The circuit was not changed.
 
-A version of the bench that gives the phase generator and the latch a
+The bench now gives the phase generator and the latch a
 starting state (``.nodeset`` with clk low and the latch precharged) and resets
-the adder nodes through transistor gates ran at all four crossings. At
+the adder nodes through transistor gates and it ran at all four crossings. At
 slow_cold_high it gave a decision time of 1.6038 ns, no wrong decision and a
 bitstream setup of 176.12 ns. At the other three crossings its figures were
 within 0.5 % of the table's, again with no wrong decision.

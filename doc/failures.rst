@@ -107,6 +107,17 @@ in the circuit or bench. Figures name the simulation that showed them.
    (0.3 ns ahead of it at typical, phase_timing), and the bottom plates reset
    on p1d, after p1db has opened them from v1.
 
+3.4 Operating point found only by the transient fallback
+   The phase_timing and comparator_decision benches reached their operating
+   point through source stepping or ngspice's transient fallback, which left
+   the latches undefined and, at ss with 1.32 V and -40 C, gave no figure at
+   all (doc/crossings.rst). Both benches now give the phase generator's loop
+   (clk low, p2 high) and the comparator's latch (precharged and cleared) a
+   starting state by .nodeset, and the operating point converges by plain
+   Newton or gmin stepping at every corner. The comparator bench also resets
+   its adder nodes through the adder's own transmission gates rather than an
+   ideal switch.
+
 4. Whole-channel benches
 ========================
 
@@ -133,12 +144,55 @@ in the circuit or bench. Figures name the simulation that showed them.
    integrates. The common modes are now sampled once a cycle in mid p1, where
    the integrators hold (12.8 us at typical).
 
-4.5 Timestep failures at the npn pair
-   Whole-channel transients stopped with 'timestep too small' at the npn pair,
-   at random times and usually at a clk edge. A plain diode in place of each
-   npn failed alike. KLU and a plain supply source at the macro's pins delayed
-   the failure (from about 10 us to 91 us) but did not remove it. See the
-   pending list for the state of this item.
+4.5 Timestep failures in whole-channel runs
+   Whole-channel transients stop with 'timestep too small' after 15 to 190
+   counted cycles, at a clk edge or at p1 rising, naming an npn of the pair,
+   a MOS gate node or a quiet node such as rst or iref. The time of failure
+   moves with every option, so each variant below was judged by whether it
+   finished, not by when it stopped. Runs of benches/channel.sp at one
+   corner, trap with reltol 1e-3 and KLU unless named. Rows without a corner
+   use a slow_cold deck with rshunt 1e12, which stops at 8.408 us unchanged.
+   The gear rows simulate the drawn leaves from their extraction.
+
+   ========================================  ==========================================
+   variant                                   result
+   ========================================  ==========================================
+   itl4 100, pivtol 1e-9                     stopped at exactly the same step (8.408 us)
+   abstol 1e-10 / 1e-11                      stopped at 10.8 us / finished at slow_cold
+   abstol 1e-11 at typical                   stopped at 12.4 us, node iref
+   pivrel 0.1, slow_cold / typical           singular matrix at 32.8 us / stopped at 45.6 us
+   xmu 0.4                                   stopped at 0.54 us, during the supply ramp
+   vntol 1e-5 with gear, typical / fast_hot  stopped at 6.8 us / singular matrix
+   gear, typical / slow_cold / fast_hot      stopped at 57.2 / 74.4 / 60.0 us
+   ========================================  ==========================================
+
+   The smallest deck that still fails holds no npn at all. The comparator
+   alone, its strobe from a source through 1 kohm and +-50 mV at its inputs,
+   stopped at the strobe edge of cycle 230 with trap. The kit's MOS model
+   puts every gate behind an internal node with a resistance of RINT/(W L),
+   about 100 ohm for a 1u/0.13u device (measured on one device at its
+   operating point), so every gate carries a mode of about 0.13 ps. Trap at
+   nanosecond steps leaves such a mode ringing undamped, and its charge is
+   below the truncation check's charge tolerance. The record before the
+   failure shows the comparator's logic nodes alternating from step to step
+   through a quiet stretch of 20 ns steps (yp by 0.12 V). The same deck ran
+   1000 strobes with gear, and with trap on a copy of the kit's model with
+   RINT set to zero (a diagnosis only; the product uses the kit's model).
+
+   Gear does not end the failures of the whole channel, so a second mechanism
+   remains. The phase generator, int2, the comparator and the references with
+   v1 from sources stopped with gear at a clk edge after 195 cycles, so the
+   front end is not needed for it either. ngspice's OSDI device load
+   evaluates every MOS at the previous Newton iterate, also when a rejected
+   step is retried with a smaller step, while the built-in npn model starts
+   its retry from a prediction of the accepted states (read in the ngspice
+   source, not tested). One failed Newton attempt may therefore leave the MOS
+   devices linearised at a diverged point in every retry, which would explain
+   why the retries fail at every step size and why the iteration limit plays
+   no part. This is not proven. The channel bench keeps trap, reltol 1e-3
+   and KLU, which complete a run in 10 to 12 minutes when they finish; gear
+   took 14 to 17 minutes to reach 57 to 74 us. The rows that need a whole
+   channel stand in signoff/pending.
 
 5. Drawn core
 =============
