@@ -14,7 +14,7 @@ giatherm channel: power-up, reset, then 256 counted cycles with swap at the half
 * KLU: the default sparse solver stopped these runs with 'timestep too
 * small' at clk edges, with the npn pair (or even a plain diode in its place)
 * named as the trouble.
-.options method=trap reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu
 
 .include cells/int1_core.spice
 .include cells/int2.spice

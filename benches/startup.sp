@@ -9,7 +9,7 @@ giatherm startup: 10 us supply ramp from a fully discharged state
 
 * KLU: the default sparse solver stops whole-channel transients with
 * 'timestep too small' at clk edges.
-.options method=trap reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu
 
 .include cells/int1_core.spice
 .include cells/int2.spice

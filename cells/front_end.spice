@@ -226,11 +226,20 @@ xpah1   vbe_h    swap_b   npn_a    vbe_h    sg13_lv_pmos w=8u     l=0.13u ad=2.7
 xpah2   vbe_h    swap_b   npn_a    vbe_h    sg13_lv_pmos w=8u     l=0.13u ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 
 *--- decoupling -----------------------------------------------------------------
-* NMOS gate capacitors of 1.2 pF each, inverted at every VBE in range. The 8x
-* node gets eight times the capacitance because it has eight times the mirror
-* coupling to vdd and eight times the npn transconductance.
-xcl     vss      vbe_l    vss      vss      sg13_lv_nmos w=10u    l=10u   ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u  m=5
-xch     vss      vbe_h    vss      vss      sg13_lv_nmos w=10u    l=10u   ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u  m=40
+* MIM, 6 pF on vbe_l and 48 pF on vbe_h. The 8x node gets eight times the
+* capacitance because it has eight times the mirror coupling to vdd and eight
+* times the npn transconductance. MOS gate capacitors were used first; the
+* kit's MOS model puts their gate charge behind RINT/(W L), about 3 mohm for
+* the 48 pF bank, and whole-channel transients with them never finished.
+xclm1   vbe_l    vss      cap_cmim w=63u l=63u
+xchm1   vbe_h    vss      cap_cmim w=63u l=63u
+xchm2   vbe_h    vss      cap_cmim w=63u l=63u
+xchm3   vbe_h    vss      cap_cmim w=63u l=63u
+xchm4   vbe_h    vss      cap_cmim w=63u l=63u
+xchm5   vbe_h    vss      cap_cmim w=63u l=63u
+xchm6   vbe_h    vss      cap_cmim w=63u l=63u
+xchm7   vbe_h    vss      cap_cmim w=63u l=63u
+xchm8   vbe_h    vss      cap_cmim w=63u l=63u
 
 * vdd coupling balance on vbe_h
 * The first integrator's input switches couple about 2.5 fC from a 50 mV supply

@@ -46,7 +46,7 @@ named as such and stand in signoff/pending.
      - A ripple edge a few ns before a sampling instant kicks vbe_l by about
        2.5 mV through the mirror's supply coupling, 20 dB short of the row.
      - high
-     - vbe_l and vbe_h are decoupled to vss (6 pF and 48 pF of MOS
+     - vbe_l and vbe_h are decoupled to vss (6 pF and 48 pF of MIM
        capacitance) so their supply coupling stays below 0.5 %.
      - The ripple bench puts edges 0, 5 and 20 ns before the clk falling
        edge, in both directions, so before both p1 and p2 fall, over six

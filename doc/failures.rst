@@ -178,21 +178,24 @@ in the circuit or bench. Figures name the simulation that showed them.
    through a quiet stretch of 20 ns steps (yp by 0.12 V). The same deck ran
    1000 strobes with gear, and with trap on a copy of the kit's model with
    RINT set to zero (a diagnosis only; the product uses the kit's model).
+   With the phase generator driving the strobe, trap stopped even with RINT
+   at zero, and gear again ran 1000 strobes.
 
-   Gear does not end the failures of the whole channel, so a second mechanism
-   remains. The phase generator, int2, the comparator and the references with
-   v1 from sources stopped with gear at a clk edge after 195 cycles, so the
-   front end is not needed for it either. ngspice's OSDI device load
-   evaluates every MOS at the previous Newton iterate, also when a rejected
-   step is retried with a smaller step, while the built-in npn model starts
-   its retry from a prediction of the accepted states (read in the ngspice
-   source, not tested). One failed Newton attempt may therefore leave the MOS
-   devices linearised at a diverged point in every retry, which would explain
-   why the retries fail at every step size and why the iteration limit plays
-   no part. This is not proven. The channel bench keeps trap, reltol 1e-3
-   and KLU, which complete a run in 10 to 12 minutes when they finish; gear
-   took 14 to 17 minutes to reach 57 to 74 us. The rows that need a whole
-   channel stand in signoff/pending.
+   Gear alone did not end the failures of the whole channel: with the
+   front end's MOS decoupling it stopped at every corner (table), while the
+   same channel with vbe_l and vbe_h fed from sources ran its 108 us with
+   gear. The front end's decoupling was then a bank of MOS gate capacitors,
+   whose gate charge the kit's model places behind RINT/(W L): 0.13 ohm for
+   each 10u/10u device, 3 mohm for the forty of vbe_h, a 300 S branch beside
+   conductances of microsiemens. With that bank in MIM (6 pF and 48 pF, the
+   same values) the whole channel ran its 256 counted cycles with gear at
+   typical (27 min) and slow_cold (24 min); with trap it finished at
+   slow_cold and stopped at typical. The front end now uses MIM decoupling
+   and the whole-channel benches gear with reltol 1e-3 and KLU. ngspice's
+   OSDI device load also evaluates every MOS at the previous Newton iterate
+   when a rejected step is retried (read in its source, not tested), which
+   may be why a single failed Newton attempt could never be recovered; this
+   is not proven.
 
 5. Drawn core
 =============
