@@ -195,7 +195,8 @@ in the circuit or bench. Figures name the simulation that showed them.
    OSDI device load also evaluates every MOS at the previous Newton iterate
    when a rejected step is retried (read in its source, not tested), which
    may be why a single failed Newton attempt could never be recovered; this
-   is not proven.
+   is not proven. At fast_hot the channel with MIM decoupling still stopped
+   with gear, at 17.6 us, so a cause remains open there (signoff/pending).
 
 5. Drawn core
 =============
@@ -238,6 +239,17 @@ in the circuit or bench. Figures name the simulation that showed them.
    summing nodes. Each summing node still carries about 420 fF, mostly to vss,
    so the extracted core settles in 121 to 127 ns (int1_core configuration)
    against 66 to 91 ns on the schematic.
+
+5.8 Reading moved by the drawn core
+   With the four leaves simulated from their extraction, the channel reads
+   11.93 C at 27 C (mean 0.4531) and -53.87 C at -40 C (mean 0.3516),
+   against a mean of 0.4718 on the schematic at typical; the function row
+   allows 10 C. The extracted core couples the outputs and the Cs plates into
+   the summing nodes (sump to v1n 65 fF and sumn to v1p 51 fF, so the two
+   integrating capacitors differ by 14 fF, don to sump 25 fF, dop to sump
+   19 fF, don to sumn 17 fF, dip to sumn 4.2 fF, din to sump 4.0 fF). Not
+   fixed yet: the summing-node tracks need a shield from the plate and output
+   tracks and the same coupling on both halves.
 
 6. Project rule script
 ======================
