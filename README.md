@@ -45,33 +45,41 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 
 ## 3. Results
 
-The table below is spec/table.md of one `signoff run signoff/giatherm.toml`
-on a fresh clone (CI run of 2026-12-24, 28 minutes on 8 cores). Every figure
-is from the schematic with estimated wire loads; none is extracted and none is
-from the model yet. "Worst" is the worst corner (or mismatch sample) of the
-typical, slow_cold and fast_hot runs. Rows marked "not measured" stand in
-signoff/pending with their reasons and best figures: the whole-channel
-transient does not yet finish its 256 counted cycles in ngspice (its best
-partial run at typical counted 141 cycles with a mean of 0.4718 against
-0.4763, a reading of 24.1 C at 27 C and 128 uA), and the model, counter, trim
-procedure and flow are not built yet.
+The tables below are spec/table.md of the two sign-off configurations, from
+one run of .ci/run on a fresh clone (CI run of 2026-12-24, 51 minutes on 8
+cores: 100 s for the drawn core, 45 minutes for the models configuration).
+The drawn core's configuration ends in SIGNOFF PASS and the models
+configuration in SIGNOFF OPEN.
+
+In the models configuration the four first-integrator leaves (ota, cmfb,
+int1_switches, int1_caps) are simulated from their own extraction and the
+other blocks are schematics with estimated wire loads, so signoff labels every
+row "on the schematic". None of the figures comes from the model yet. "Worst"
+is the worst corner or mismatch sample of the typical, slow_cold and fast_hot
+runs. Every row that is missed or not measured stands in signoff/pending with
+its reason and best figure. In short: the whole channel now runs its 256
+counted cycles at typical and slow_cold, but the drawn core moves its reading
+by about 15 C (doc/failures.rst, 5.8); the run at fast_hot still stops with
+'timestep too small'; the extracted leaves turn the ripple figure from 51 dB
+(schematic leaves, same run conditions) into 16 to 19 dB; and the model,
+counter, trim procedure and flow are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| front-end PMOS mirror output headroom at the highest trim code, on the schematic | at least 100 | 136.81 | mV | slow_cold | 136.81 | 136.81 | met on the schematic |
-| OTA open-loop differential DC gain with its CMFB, extracted once the core is drawn | at least 60 | 73.6 | dB | fast_hot | 73.6 | 74.546 | met on the schematic |
-| first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 67.93 | deg | slow_cold | 67.93 | 74.575 | met on the schematic |
-| first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 85.965 | deg | slow_cold | 85.965 | 88.061 | met on the schematic |
-| first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 90.74 | ns | slow_cold | 66.16 | 90.74 | met on the schematic |
-| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 |  | dB |  |  |  | not measured |
-| stretch goal of the same figure | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 |  | C |  |  |  | not measured |
+| front-end PMOS mirror output headroom at the highest trim code, on the schematic | at least 100 | 136.8 | mV | slow_cold | 136.8 | 136.8 | met on the schematic |
+| OTA open-loop differential DC gain with its CMFB, extracted once the core is drawn | at least 60 | 73.608 | dB | fast_hot | 73.608 | 74.546 | met on the schematic |
+| first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 86.254 | deg | fast_hot | 86.254 | 89.092 | met on the schematic |
+| first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 85.71 | deg | slow_cold | 85.71 | 90.504 | met on the schematic |
+| first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 122.24 | ns | slow_cold | 111.01 | 122.24 | met on the schematic |
+| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 15.92 | dB | fast_hot sample 3 | 15.92 | 19.4 | missed on the schematic |
+| stretch goal of the same figure | at least 60 | 15.92 | dB | fast_hot sample 3 | 15.92 | 19.4 | missed on the schematic (stretch) |
+| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 15.073 | C | typical | 15.073 | 15.073 | missed on the schematic |
 | the same reading at every corner, at the corner's own temperature | at most 10 |  | C |  |  |  | not measured |
-| average supply current of the whole channel while converting, on transistors | at most 180 |  | uA |  |  |  | not measured |
+| average supply current of the whole channel while converting, on transistors | at most 180 | 129.61 | uA | typical | 129.61 | 129.61 | met on the schematic |
 | 256-cycle bitstream mean on transistors against the model's, fixed sensor input at 27 C | at most 0.02 |  |  |  |  |  | not measured |
-| second integrator differential loop under integrating-phase load | at least 55 | 80.148 | deg | fast_hot | 80.148 | 87.392 | met on the schematic |
-| second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 84.02 | deg | slow_cold | 84.02 | 85.398 | met on the schematic |
-| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 | 13.203 | us | typical | 12.808 | 13.203 | met on the schematic |
+| second integrator differential loop under integrating-phase load | at least 55 | 84.001 | deg | fast_hot | 84.001 | 89.201 | met on the schematic |
+| second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 92.303 | deg | slow_cold | 92.303 | 94.084 | met on the schematic |
+| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 | 12.807 | us | slow_cold | 12.406 | 12.807 | met on the schematic |
 | worst error from -40 to 85 C after one-point trim, on the model with parameters from this corner and mismatch sample | at most 2 |  | C |  |  |  | not measured |
 | stretch goal of the same figure | at most 1 |  | C |  |  |  | not measured (stretch) |
 | failed checks of the counter, trim and model bench | at most 0 |  |  |  |  |  | not measured |
@@ -87,10 +95,23 @@ procedure and flow are not built yet.
 | strobe rises after p2 falls, when v1 and v2 are final | at least 0.2 | 0.5495 | ns | fast_hot | 0.5495 | 1.0266 | met on the schematic |
 | strobe rises before p1 rises and resets the adder | at least 3 | 6.3294 | ns | fast_hot | 6.3294 | 7.369 | met on the schematic |
 | strobe falls before p1 rises, so the adder's reset cannot flip a decision | at least 0 | 0.2137 | ns | fast_hot | 0.2137 | 0.4438 | met on the schematic |
-| strobe rising to bs settled, 1 mV input | at most 20 | 6.0421 | ns | slow_cold | 0.879 | 6.0421 | met on the schematic |
+| strobe rising to bs settled, 1 mV input | at most 20 | 6.0194 | ns | slow_cold | 0.876 | 6.0194 | met on the schematic |
 | wrong decisions at +-1 mV, swap low and high | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | bs settled before the next p2 rises | at least 25 | 177.03 | ns | fast_hot | 177.03 | 178.78 | met on the schematic |
+| difference of the swap-low and swap-high half means of the 256-cycle run | at most 0.016 |  |  |  |  |  | not measured |
 
+The drawn core's configuration (signoff/int1_core.toml) also passes DRC, LVS
+and extraction on the core and its four leaves, and its planted layout fault.
+Its settling row runs int1_settle on the whole extracted core, with bias,
+references, phase generator and int2 network as schematics around it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| first-integrator core, drawn | at most 30000 | 26668 | um2 | the bounding box of int1_core | 26668 | 26668 | met |
+| first integrator within 0.1% of a 0.4 V differential output step, extracted core | at most 180 | 127.17 | ns | fast_hot | 121.03 | 127.17 | met |
+
+The project's own rule script (`make rules`) counts no LU.b or wide-metal
+spacing violation on the drawn core in the same run.
 
 ## 4. Use
 
