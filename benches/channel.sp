@@ -11,9 +11,9 @@ giatherm channel: power-up, reset, then 256 counted cycles with swap at the half
 * before counted cycle 128.
 * Figures come from benches/post/channel.tcl, which reads channel.dat.
 
-* KLU: the default sparse solver stopped these runs with 'timestep too
-* small' at clk edges, with the npn pair (or even a plain diode in its place)
-* named as the trouble.
+* Gear, reltol 1e-3 and KLU. Trap leaves the kit MOS model's internal gate
+* nodes (about 0.13 ps) ringing at nanosecond steps, and the run then stops
+* with 'timestep too small'.
 .options method=gear reltol=1e-3 klu
 
 .include cells/int1_core.spice

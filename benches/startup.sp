@@ -7,8 +7,9 @@ giatherm startup: 10 us supply ramp from a fully discharged state
 * a clock buffer and a power-on reset would. rst is released at 12.19 us,
 * 10 ns before a clk falling edge, as in the channel bench. Figures: benches/post/startup.tcl.
 
-* KLU: the default sparse solver stops whole-channel transients with
-* 'timestep too small' at clk edges.
+* Gear, reltol 1e-3 and KLU. Trap leaves the kit MOS model's internal gate
+* nodes (about 0.13 ps) ringing at nanosecond steps, and the run then stops
+* with 'timestep too small'.
 .options method=gear reltol=1e-3 klu
 
 .include cells/int1_core.spice

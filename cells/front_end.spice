@@ -230,7 +230,8 @@ xpah2   vbe_h    swap_b   npn_a    vbe_h    sg13_lv_pmos w=8u     l=0.13u ad=2.7
 * capacitance because it has eight times the mirror coupling to vdd and eight
 * times the npn transconductance. MOS gate capacitors were used first; the
 * kit's MOS model puts their gate charge behind RINT/(W L), about 3 mohm for
-* the 48 pF bank, and whole-channel transients with them never finished.
+* the 48 pF bank, and with them gear stopped the whole channel at every
+* corner.
 xclm1   vbe_l    vss      cap_cmim w=63u l=63u
 xchm1   vbe_h    vss      cap_cmim w=63u l=63u
 xchm2   vbe_h    vss      cap_cmim w=63u l=63u
