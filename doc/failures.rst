@@ -254,7 +254,8 @@ in the circuit or bench. Figures name the simulation that showed them.
 5.9 Supply ripple through the drawn switch leaf
    With the first-integrator leaves simulated from their extraction, the
    ripple bench gives 16 to 19 dB at every corner (CI run of 2026-12-24),
-   against 51.4 dB at typical with schematic leaves. One extracted leaf at a
+   against 51.4 dB at typical with schematic leaves (which no longer carry
+   estimated wire loads). One extracted leaf at a
    time at typical gives 17.5 dB for int1_switches and 43.0 to 51.6 dB for
    the others. The switch leaf's extraction couples bs to sumn by 5.5 fF, dip
    to outn by 16.5 fF, don to sump by 12.7 fF and vbe_h to vdd by 9.4 fF.

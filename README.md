@@ -61,7 +61,7 @@ its reason and best figure. In short: the whole channel now runs its 256
 counted cycles at typical and slow_cold, but the drawn core moves its reading
 by about 15 C (doc/failures.rst, 5.8); the run at fast_hot still stops with
 'timestep too small'; the extracted leaves turn the ripple figure from 51 dB
-(schematic leaves, same run conditions) into 16 to 19 dB; and the model,
+(schematic leaves without wire loads, typical, one nominal run) into 16 to 19 dB; and the model,
 counter, trim procedure and flow are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
