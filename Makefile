@@ -40,13 +40,17 @@ signoff:
 	signoff run $(CONFIG)
 
 #--- layout --------------------------------------------------------------------
-# The drawn first-integrator core in build/layout/, and its picture for the datasheet
+# The drawn first-integrator core in build/layout/, the capacitance of its
+# wiring between leaves for int1_loop, and its picture for the datasheet
 .PHONY: layout layout-png
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1_core.tcl
 	cd build/layout && klayout -zz -r ../../layout/rhigh_marks.py -rd files="ota.gds int1_core.gds"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wiring.tcl
+	python3 layout/wiring.py build/layout/wiring/int1_core_hier.spice cells/int1_core.spice \
+	    build/layout/int1_wiring.spice
 
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/int1_core.gds -rd png=doc/int1_core_layout.png

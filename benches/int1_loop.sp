@@ -49,6 +49,15 @@ xcap     dip dop din don vip vop vin von sump sumn v1p v1n 0 int1_caps
 xota1    sump     sumn     oap      oan      cmfb1    vbias1   ibias1   vdd      0   ota
 xcmfb1   v1p      v1n      cmfb1    vcm_out  vbias1   p1       p1b      p2       p2b vdd 0 cmfb
 
+*--- wiring between the drawn leaves -------------------------------------------
+* From the hierarchical extraction of the drawn core (make layout). Its
+* negative capacitances to vss undo the leaves' own ground capacitance where
+* the core's wiring covers them.
+.include build/layout/int1_wiring.spice
+xwire    vbe_l vbe_h v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db bs bs_b swap swq swqb
++        rst vcm_in vcm_out ibias1 vdd 0 dip din dop don vip vin vop von sump sumn
++        cmfb1 vbias1 int1_wiring
+
 *--- loop-gain probes ---------------------------------------------------------
 * Series voltage and shunt current injection in turn, with equal or opposite
 * signs on the two sides, combine to the loop gain of the differential or the

@@ -168,7 +168,9 @@ shows it where a part exists.
      - Run int1_settle on the extracted whole core and add the inter-leaf
        capacitances to int1_loop.
      - int1_settle runs on the whole extracted core, with its wiring between
-       leaves, in signoff/int1_core.toml (row int1_settling_extracted). The
-       models configuration simulates the four drawn leaves from their own
-       extractions. Adding the wiring between leaves to int1_loop is not done
-       yet and stands in signoff/pending.
+       leaves, in signoff/int1_core.toml (row int1_settling_extracted). In the
+       models configuration the benches that take the whole core (channel,
+       ripple, startup, int1_settle) simulate its flat extraction, and
+       int1_loop simulates the four leaves from their own extractions plus
+       the wiring between them, taken from a hierarchical extraction of the
+       core by make layout (layout/wiring.py).

@@ -196,7 +196,21 @@ in the circuit or bench. Figures name the simulation that showed them.
    when a rejected step is retried (read in its source, not tested), which
    may be why a single failed Newton attempt could never be recovered; this
    is not proven. At fast_hot the channel with MIM decoupling still stopped
-   with gear, at 17.6 us, so a cause remains open there (signoff/pending).
+   with gear, at 17.6 us, and on the final layout at 91.6 us.
+
+   A record of every Newton iterate at fast_hot showed where those runs
+   die. No Newton solve failed before the fatal step; there, one solve in
+   the comparator's regeneration (a 94 ps step, latch nodes at 0.41 and
+   0.89 V) moved its nodes to about 1e4 V, and the next to 1e78 V. Every cut
+   step then failed the same way down to 2.5e-20 s. The npn that the
+   message names is only where the check first trips. A deck of the
+   comparator and phase generator alone at fast_hot showed the same
+   divergence at 61.6 us. The same deck finished when the clock carried a
+   breakpoint every 0.2 ns for 10 ns after each edge, but took 16 minutes,
+   and a charge tolerance of 1e-16 passed the old failure point at 3.5
+   times the time points. Not fixed
+   yet: a whole-channel run at fast_hot that finishes within the bench's
+   time (signoff/pending).
 
 5. Drawn core
 =============
@@ -241,25 +255,50 @@ in the circuit or bench. Figures name the simulation that showed them.
    against 66 to 91 ns on the schematic.
 
 5.8 Reading moved by the drawn core
-   With the four leaves simulated from their extraction, the channel reads
-   11.93 C at 27 C (mean 0.4531) and -53.87 C at -40 C (mean 0.3516),
-   against a mean of 0.4718 on the schematic at typical; the function row
-   allows 10 C. The extracted core couples the outputs and the Cs plates into
-   the summing nodes (sump to v1n 65 fF and sumn to v1p 51 fF, so the two
-   integrating capacitors differ by 14 fF, don to sump 25 fF, dop to sump
-   19 fF, don to sumn 17 fF, dip to sumn 4.2 fF, din to sump 4.0 fF). Not
-   fixed yet: the summing-node tracks need a shield from the plate and output
-   tracks and the same coupling on both halves.
+   With the four leaves simulated from their extraction, the channel read
+   11.93 C at 27 C (mean 0.4531) and -53.87 C at -40 C (mean 0.3516), against
+   a mean of 0.4718 on the schematic at typical (CI run of 2026-12-24). In
+   the array, each row's channel ran dop beside outn and don beside outp
+   (108 and 111 fF). A Cs top-plate track beside an output is a switched
+   capacitor across Cint: it is charged to the output in p1 and dumped into
+   the summing node in p2, a leak of about 11 % a cycle. Each unit's
+   top-plate island also faced the next unit's bottom plate across the gap,
+   which coupled dip to sumn and din to sump by about 4 fF.
 
-5.9 Supply ripple through the drawn switch leaf
+   The array's track order now puts each side's summing node and top plates
+   at the channel's ends, with vss between them and the outputs and bottom
+   plates, and a grounded Metal5 strip stands in every gap between units.
+   The core channel, the OTA's port spines and the switch leaf's port spines
+   follow the same rule, with vdd kept away from the top plates and summing
+   nodes. In the flat extraction the top-plate-to-output coupling fell to 2.5
+   to 3.0 fF a pair and the cross coupling from the bottom plates to 1.5 to
+   2.2 fF. The charge balance of the ripple bench's clean increments at
+   typical (one nominal run each, before the ripple starts) gives a
+   bitstream mean of 0.4818 from the extracted core as now drawn and 0.4763
+   from the schematic, about 3.6 C apart on the scaling. The whole channel
+   on this layout (one signoff sim run at each corner, 2026-12-24) reads
+   32.19 C at 27 C (mean 0.4844, error 5.19 C) and -36.19 C at -40 C (mean
+   0.3789, error 3.81 C), within the 10 C of the function row.
+
+5.9 Supply ripple through the drawn core
    With the first-integrator leaves simulated from their extraction, the
-   ripple bench gives 16 to 19 dB at every corner (CI run of 2026-12-24),
-   against 51.4 dB at typical with schematic leaves (which no longer carry
-   estimated wire loads). One extracted leaf at a
-   time at typical gives 17.5 dB for int1_switches and 43.0 to 51.6 dB for
-   the others. The switch leaf's extraction couples bs to sumn by 5.5 fF, dip
-   to outn by 16.5 fF, don to sump by 12.7 fF and vbe_h to vdd by 9.4 fF.
-   Not fixed yet.
+   ripple bench gave 16 to 19 dB at every corner (CI run of 2026-12-24),
+   against 51.4 dB at typical with schematic leaves. The switch leaf's
+   extraction coupled bs to sumn by 5.5 fF, vbe_h to vdd by 9.4 fF and the
+   outputs to vdd unequally, and its port spines ran sumn beside bs. After
+   the track-order fix of section 5.8, nominal runs at typical with the whole
+   core extracted still ranged from 40 to 45 dB as single port spines and
+   channel tracks changed, which showed the figure to follow each
+   neighbour of the outputs, inputs and top plates. Quieting one path at a
+   time at fast_hot (one nominal run each) ruled out the OTA's and CMFB's own
+   supply rejection (46.1 dB with their devices on a clean supply, 47.3 dB
+   without). The fix puts each OTA input and output between vss spines, vdd
+   first in every OTA channel, a vss shield track beyond don in the core
+   channel and beyond don's spine in the switch leaf, and the CMFB's outputs
+   on either side of cmfb. The build script now draws a second spine or
+   track for a net named twice in a rank or channel order, joined to its
+   tracks. Nominal runs then gave 50.9 dB at typical, 48.8 dB at slow_cold
+   and 49.5 dB at fast_hot.
 
 6. Project rule script
 ======================

@@ -20,6 +20,7 @@ set spine     0.42
 set margin    0.35
 set cap_gap   2.2
 set cap_row   1.2
+set cap_shield ""
 
 #--- netlists ------------------------------------------------------------------
 # Device nets and sizes come from the schematics, so the layout wires what
@@ -115,7 +116,7 @@ proc channel_nets {cell kind items} {
 proc ranked {nets} {
     global rank
     set first {}
-    foreach net $rank { if {$net in $nets} { lappend first $net } }
+    foreach net $rank { if {$net in $nets && $net ni $first} { lappend first $net } }
     set rest {}
     foreach net [lsort -unique $nets] { if {$net ni $first} { lappend rest $net } }
     return [concat $first $rest]
@@ -245,6 +246,15 @@ proc place_cap {cell name x cy id} {
     rect m6 [expr {$right - 0.9}] [expr {$cy - 0.82}] [expr {$island + 0.63}] [expr {$cy + 0.82}]
     drop $id $top $island cap
     drop $id $bottom [expr {$x + 0.6}] cap
+    # In the integrator array a grounded Metal5 strip stands in the gap to
+    # the next unit, so no top-plate island faces another unit's bottom
+    # plate; the strips join from row to row and meet vss on every row.
+    if {$::cap_shield ne ""} {
+        set sx [expr {$right + 1.55}]
+        set reach [expr {$half + 0.6 + $::cap_row / 2}]
+        rect m5 [expr {$sx - 0.25}] [expr {$cy - $reach}] [expr {$sx + 0.25}] [expr {$cy + $reach}]
+        drop $id $::cap_shield $sx cap
+    }
     return [list $x [expr {$cy - $half}] [expr {$island + 0.31}] [expr {$cy + $half}]]
 }
 
@@ -374,16 +384,25 @@ proc build_leaf {cell rows {order {}} {side right} {reach top} {ranks {}}} {
         if {$yfrom eq "cap"} { lappend pads $x }
         dict lappend centre $net $x
     }
+    # A port named twice in rank gets a second spine at that place in the
+    # stack, a shield joined to every track of the net.
     set spines [ranked $spines]
+    set stack {}
+    set shieldx {}
+    if {$side ne "inside"} {
+        foreach net $rank { if {$net in $ports($cell)} { lappend stack $net } }
+        foreach net $spines { if {$net in $ports($cell) && $net ni $stack} { lappend stack $net } }
+    }
     set i 0
+    foreach net $stack {
+        set x [expr {$side eq "right" ? $xmax + 1.0 + $spine * $i : $xmin - 1.0 - $spine * $i}]
+        if {[info exists sx($net)]} { lappend shieldx [list $net $x] } else { set sx($net) $x }
+        incr i
+    }
     set j 0
     foreach net $spines {
         incr j
-        if {$net in $ports($cell) && $side ne "inside"} {
-            set sx($net) [expr {$side eq "right" ? $xmax + 1.0 + $spine * $i : $xmin - 1.0 - $spine * $i}]
-            incr i
-            continue
-        }
+        if {[info exists sx($net)]} continue
         set xs [dict get $centre $net]
         set want [expr {round([tcl::mathop::+ {*}$xs] / [llength $xs] / $spine)}]
         if {$side eq "inside"} { incr want [expr {$j - [llength $spines] / 2}] }
@@ -392,6 +411,7 @@ proc build_leaf {cell rows {order {}} {side right} {reach top} {ranks {}}} {
             set clear 1
             foreach pad $pads { if {abs($pad - $x) < 0.56} { set clear 0 } }
             foreach other [array names sx] { if {abs($sx($other) - $x) < 0.41} { set clear 0 } }
+            foreach other $shieldx { if {abs([lindex $other 1] - $x) < 0.41} { set clear 0 } }
             if {$clear} break
         }
         set sx($net) $x
@@ -414,6 +434,16 @@ proc build_leaf {cell rows {order {}} {side right} {reach top} {ranks {}}} {
             square via2 $x $ty 0.1
         }
         lappend span($id,$net) $x
+    }
+    foreach item $shieldx {
+        lassign $item net x
+        foreach key [array names span *,$net] {
+            lassign [split $key ,] id
+            set ty [dict get $channel($id) $net]
+            lappend span($key) $x
+            square via3 $x $ty 0.1
+            lappend shieldys($net,$x) $ty
+        }
     }
     foreach key [array names span] {
         lassign [split $key ,] id net
@@ -444,6 +474,12 @@ proc build_leaf {cell rows {order {}} {side right} {reach top} {ranks {}}} {
         if {$net in $ports($cell)} { lappend list $edge }
         rect m4 [expr {$sx($net) - 0.1}] [expr {[tcl::mathfunc::min {*}$list] - 0.15}] \
             [expr {$sx($net) + 0.1}] [expr {[tcl::mathfunc::max {*}$list] + 0.15}]
+    }
+    foreach item $shieldx {
+        lassign $item net x
+        set list [concat $shieldys($net,$x) $edge]
+        rect m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$list] - 0.15}] \
+            [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$list] + 0.15}]
     }
     foreach net $ports($cell) {
         pin $net m4 $sx($net) [expr {$edge + ($reach eq "top" ? -0.1 : 0.1)}]
@@ -508,8 +544,14 @@ proc build_core {below above order} {
     }
     set base [expr {$top + 1.0}]
     set i 0
+    set shields {}
     foreach net $nets {
-        set ty($net) [expr {$base + $track * $i}]
+        set y [expr {$base + $track * $i}]
+        if {[info exists ty($net)]} {
+            lappend shields [list $net $y]
+        } else {
+            set ty($net) $y
+        }
         incr i
     }
 
@@ -528,16 +570,32 @@ proc build_core {below above order} {
         lassign $device(int1_core,$instance) cell connections
         foreach port $ports($cell) net $connections {
             set px [expr {[lindex $offset($instance) 0] + $port_x($cell,$port)}]
-            rect m4 [expr {$px - 0.1}] [expr {min($edge($instance), $ty($net)) - 0.15}] \
-                [expr {$px + 0.1}] [expr {max($edge($instance), $ty($net)) + 0.15}]
+            set y1 [expr {min($edge($instance), $ty($net))}]
+            set y2 [expr {max($edge($instance), $ty($net))}]
+            rect m4 [expr {$px - 0.1}] [expr {$y1 - 0.15}] [expr {$px + 0.1}] [expr {$y2 + 0.15}]
             square via3 $px $ty($net) 0.1
             lappend span($net) $px
+            foreach shield $shields {
+                lassign $shield name ys
+                if {$name eq $net && $ys > $y1 && $ys < $y2} { square via3 $px $ys 0.1 }
+            }
         }
     }
-    foreach net $nets {
+    foreach net [array names ty] {
         set x1 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.15}]
         set x2 [expr {max([tcl::mathfunc::max {*}$span($net)] + 0.15, $x1 + 0.8)}]
         rect m3 $x1 [expr {$ty($net) - 0.1}] $x2 [expr {$ty($net) + 0.1}]
+    }
+
+    # A net named twice in the channel order also runs the channel's width
+    # as a shield, joined to every spine of that net that crosses it.
+    set all {}
+    foreach net [array names span] { lappend all {*}$span($net) }
+    set x1 [expr {[tcl::mathfunc::min {*}$all] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$all] + 0.15}]
+    foreach shield $shields {
+        lassign $shield name ys
+        rect m3 $x1 [expr {$ys - 0.1}] $x2 [expr {$ys + 0.1}]
     }
     foreach net $ports(int1_core) {
         pin $net m3 [expr {[tcl::mathfunc::min {*}$span($net)]}] $ty($net)
@@ -550,10 +608,12 @@ proc build_core {below above order} {
 # int1_caps
 #===============================================================================
 # The generator's site plan, row by row: xc_rRRcCC in the 8 x 16 core and
-# xd_ in the ring. The summing nodes take the outer tracks beside vss, the
-# order flips every row so that like tracks face each other, and no
-# top-plate track runs beside its own bottom-plate track, which would add to
-# Cs or Cv alone and move their ratio. Spines sit at the array centre.
+# xd_ in the ring. Each side's summing node and top plates take the outer
+# tracks, with vss between them and the bottom plates and outputs: a top
+# plate beside an output track is a switched capacitor across Cint (a leak
+# of 11 % a cycle when dop ran beside outn), and one beside a bottom plate
+# adds to Cs or Cv alone and moves their ratio. The order flips every row so
+# that like tracks face each other. Spines sit at the array centre.
 
 set rows {}
 for {set r -1} {$r <= 8} {incr r} {
@@ -567,14 +627,17 @@ for {set r -1} {$r <= 8} {incr r} {
     }
     lappend rows [list c $items]
 }
-build_leaf int1_caps $rows {sump vss dop outn dip vip vop von vin din outp don vss sumn} inside bottom \
+set cap_shield vss
+build_leaf int1_caps $rows {sump dop vop vss outn dip vip vin din outp vss von don sumn} inside bottom \
     {outn dip vip vin din outp vss sump dop vop von don sumn}
+set cap_shield ""
 
 #===============================================================================
 # cmfb
 #===============================================================================
 # Sense and refresh units are each common-centroid over two MIM rows; the
-# switches mirror about the centre line.
+# switches mirror about the centre line. cmfb runs between the outputs and
+# the clocks beyond them, so both outputs see the same clock coupling.
 
 build_centred cmfb {
     {n {{tap vss} {dev XM1N} {dev XM3N} {dev XM5N} {dev XM7N}
@@ -582,13 +645,17 @@ build_centred cmfb {
     {p {{tap vdd} {dev XM1P} {dev XM5P} {dev XM6P} {dev XM2P} {tap vdd}}}
     {c {{dev XCR4} {dev XCS4} {dev XCS2} {dev XCR2}}}
     {c {{dev XCR1} {dev XCS1} {dev XCS3} {dev XCR3}}}
-} {} left bottom
+} {} left bottom {vss outp cmfb outn vbias_cm vcm_out p1 p1b p2 p2b vdd}
 
 #===============================================================================
 # ota
 #===============================================================================
 # Input pair ABBA in its own well on tail; sinks, cascodes, sources and
-# boosters mirror about the row centres.
+# boosters mirror about the row centres. vdd takes the first track of every
+# channel, so none of its stubs crosses the long outp track. The inputs, and
+# the outputs, each run between two vss spines: ibias moves by several mV
+# after a supply step, and its spine beside inn alone put 16 fF of that on
+# one summing node.
 
 build_centred ota {
     {n {{tap vss} {dev XMGO1} {dev XMGM1} {dev XMB2} {dev XMB1} {dev XMNB}
@@ -601,15 +668,17 @@ build_centred ota {
         {tap vdd} {dev XMPB} {dev XMT} {tap vdd} {dev XMPN} {dev XMPC} {dev XMPR} {dev XMSU}
         {tap vdd} {dev XMCP2} {dev XMS2} {dev XMGB2} {dev XMGA2} {dev XMGT2} {tap vdd}}}
     {c {{dev XCC1} {dev XCCM} {dev XCC2}}}
-}
+} {} right top {vdd vss inp inn vss bias_nc outn outp gdio_n vref vss ibias vbias_cm cmfb}
 
 #===============================================================================
 # int1_switches
 #===============================================================================
 # Logic in the lower rows; the sampling switches above mirror about the
 # centre, so dip/din, vip/vin and sump/sumn see the same wiring. In the
-# channels the moving plates and outputs keep apart from the top plates and
-# summing nodes, with the quiet nets between them.
+# channels and port spines the moving plates and outputs keep apart from the
+# top plates and summing nodes, with vss between them; vdd sits between the
+# OTA outputs only, and the digital spines beyond vcm_in, away from the
+# summing nodes. A second vss spine outside don matches the one outside dop.
 
 build_centred int1_switches {
     {n {{tap vss} {dev xl_tgn} {dev xl_i1n} {dev xl_i2n} {dev xl_fbn}
@@ -633,18 +702,21 @@ build_centred int1_switches {
         {dev xs_d3n} {tap vss}}}
     {p {{tap vdd} {dev xs_d1p} {dev xs_d2p} {dev xs_v1p} {dev xr_op}
         {dev xs_v4p} {dev xs_d4p} {dev xs_d3p} {tap vdd}}}
-} {} left top {outp outn dip vip vin din vbe_l vbe_h vss vdd vcm_in dop vop von don sump sumn}
+} {} left top {outp vdd outn dip vip vin din vbe_l vbe_h vss dop vop sump sumn von don vss vcm_in}
 
 #===============================================================================
 # int1_core
 #===============================================================================
 
-# Channel order: the moving plates and outputs, then the top plates and
-# summing nodes, with quiet nets between the groups.
+# Channel order: clocks with vdd among them, the outputs between quiet bias
+# nets, the references, the moving plates, vss, then the top plates and
+# summing node of one side, vbias_cm, those of the other side and a vss
+# shield. dop and don must see the same capacitance to quiet nets, since the
+# summing-node common mode moves by several mV under supply ripple.
 build_core {xsw xota} {xcap xcmfb} {
-    vbe_l vbe_h vcm_in vcm_out ibias bs bs_b swap swq swqb rst p1 p1b p1d p1db
-    p2 p2b p2d p2db v1p cmfb v1n dip din vip vin vdd dop don vop von vss sump
-    vbias_cm sumn
+    vbe_l vbe_h bs bs_b swap swq swqb rst vdd p1 p1b p1d p1db p2 p2b p2d
+    p2db ibias v1p cmfb v1n vcm_out vcm_in dip din vip vin vss dop vop sump
+    vbias_cm sumn von don vss
 }
 cellname delete (UNNAMED)
 writeall force

@@ -149,7 +149,7 @@ prints that list.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the level netlists int1_core, int2 and giatherm |
 | benches/ | ngspice testbenches; benches/post/ holds the Tcl scripts that turn their records into figures, benches/crossings/ the crossing corners |
-| layout/ | the Magic script that draws the first-integrator core, the project's rule script and the picture script |
+| layout/ | the Magic script that draws the first-integrator core, the extraction of its wiring between leaves for int1_loop, the project's rule script and the picture script |
 | model/ | the fitted temperature scaling (generated) |
 | scripts/ | generators of regular netlists, stimuli and the scaling fit |
 | signoff/ | the two sign-off configurations (models, and the drawn core), the locked limits and the pending list |
