@@ -292,13 +292,22 @@ in the circuit or bench. Figures name the simulation that showed them.
    neighbour of the outputs, inputs and top plates. Quieting one path at a
    time at fast_hot (one nominal run each) ruled out the OTA's and CMFB's own
    supply rejection (46.1 dB with their devices on a clean supply, 47.3 dB
-   without). The fix puts each OTA input and output between vss spines, vdd
+   without). The carrier was common-mode conversion. Ripple moves the
+   summing nodes' common mode by about 8 mV, and the outputs follow, so
+   unequal capacitance to quiet nets turns it into a differential error of
+   about 35 uV per mV. sumn carried 19 fF more than sump (the OTA's inn spine
+   beside vss) and dop 10 fF more than don. The ibias spine beside inn
+   (16.5 fF) added errors of 115 uV at fast_hot, since ibias itself moves by
+   about 9 mV after each supply step. The fix puts each OTA input and output between vss spines, vdd
    first in every OTA channel, a vss shield track beyond don in the core
    channel and beyond don's spine in the switch leaf, and the CMFB's outputs
    on either side of cmfb. The build script now draws a second spine or
    track for a net named twice in a rank or channel order, joined to its
    tracks. Nominal runs then gave 50.9 dB at typical, 48.8 dB at slow_cold
-   and 49.5 dB at fast_hot.
+   and 49.5 dB at fast_hot, and the six samples at slow_cold 47.6 to 52.2 dB
+   (signoff sim runs of 2026-12-24). The largest path left is the front
+   end's ΔVBE, which stays up to 0.4 mV off for over 100 ns after a supply
+   step while iref recovers.
 
 6. Project rule script
 ======================

@@ -46,40 +46,47 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 ## 3. Results
 
 The tables below are spec/table.md of the two sign-off configurations, from
-one run of .ci/run on a fresh clone (CI run of 2026-12-24, 51 minutes on 8
-cores: 100 s for the drawn core, 45 minutes for the models configuration).
-The drawn core's configuration ends in SIGNOFF PASS and the models
-configuration in SIGNOFF OPEN.
+one run of .ci/run on a fresh clone (CI run of 2026-12-24, 55 minutes on 8
+cores shared with other simulations: 93 s for the drawn core, 53 minutes for
+the models configuration). The drawn core's configuration ended in SIGNOFF
+PASS. The models configuration ended in SIGNOFF FAIL on one row, startup,
+which had been met before and lost its figure at typical and fast_hot to
+the whole-channel convergence failure once the whole extracted core was
+simulated; that row was then added to signoff/pending, and every other
+failed item of that run was already on the list.
 
-In the models configuration the four first-integrator leaves (ota, cmfb,
-int1_switches, int1_caps) are simulated from their own extraction and the
-other blocks are schematics with estimated wire loads, so signoff labels every
-row "on the schematic". None of the figures comes from the model yet. "Worst"
-is the worst corner or mismatch sample of the typical, slow_cold and fast_hot
-runs. Every row that is missed or not measured stands in signoff/pending with
-its reason and best figure. In short: the whole channel now runs its 256
-counted cycles at typical and slow_cold, but the drawn core moves its reading
-by about 15 C (doc/failures.rst, 5.8); the run at fast_hot still stops with
-'timestep too small'; the extracted leaves turn the ripple figure from 51 dB
-(schematic leaves without wire loads, typical, one nominal run) into 16 to 19 dB; and the model,
-counter, trim procedure and flow are not built yet.
+In the models configuration the first-integrator core is simulated from its
+flat extraction wherever a bench takes the whole core (channel, ripple,
+startup, int1_settle), and int1_loop simulates the four drawn leaves from
+their own extractions plus the wiring between them. The other blocks are
+schematics with estimated wire loads, and signoff labels every row "on the
+schematic". None of the figures comes from the model yet. "Worst" is the
+worst corner or mismatch sample of the typical, slow_cold and fast_hot runs.
+Every row that is missed or not measured stands in signoff/pending with its
+reason and best figure. In short: the whole channel reads within 10 C at
+typical and slow_cold with the drawn core, the run at fast_hot still stops
+with 'timestep too small' after 214 of its 256 counted cycles, and so does
+the start-up bench at typical and fast_hot since it takes the whole
+extracted core (it was met with the leaves extracted one by one). The ripple
+row is met over every corner and sample, and the model, counter, trim
+procedure and flow are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | front-end PMOS mirror output headroom at the highest trim code, on the schematic | at least 100 | 136.8 | mV | slow_cold | 136.8 | 136.8 | met on the schematic |
 | OTA open-loop differential DC gain with its CMFB, extracted once the core is drawn | at least 60 | 73.608 | dB | fast_hot | 73.608 | 74.546 | met on the schematic |
-| first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 86.254 | deg | fast_hot | 86.254 | 89.092 | met on the schematic |
-| first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 85.71 | deg | slow_cold | 85.71 | 90.504 | met on the schematic |
-| first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 122.24 | ns | slow_cold | 111.01 | 122.24 | met on the schematic |
-| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 15.92 | dB | fast_hot sample 3 | 15.92 | 19.4 | missed on the schematic |
-| stretch goal of the same figure | at least 60 | 15.92 | dB | fast_hot sample 3 | 15.92 | 19.4 | missed on the schematic (stretch) |
-| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 15.073 | C | typical | 15.073 | 15.073 | missed on the schematic |
+| first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 85.979 | deg | fast_hot | 85.979 | 88.753 | met on the schematic |
+| first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 88.307 | deg | slow_cold | 88.307 | 91.831 | met on the schematic |
+| first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 131.1 | ns | fast_hot | 124.3 | 131.1 | met on the schematic |
+| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 47.6 | dB | slow_cold sample 3 | 47.6 | 54.2 | met on the schematic |
+| stretch goal of the same figure | at least 60 | 47.6 | dB | slow_cold sample 3 | 47.6 | 54.2 | missed on the schematic (stretch) |
+| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 5.186 | C | typical | 5.186 | 5.186 | met on the schematic |
 | the same reading at every corner, at the corner's own temperature | at most 10 |  | C |  |  |  | not measured |
-| average supply current of the whole channel while converting, on transistors | at most 180 | 129.61 | uA | typical | 129.61 | 129.61 | met on the schematic |
+| average supply current of the whole channel while converting, on transistors | at most 180 | 130.54 | uA | typical | 130.54 | 130.54 | met on the schematic |
 | 256-cycle bitstream mean on transistors against the model's, fixed sensor input at 27 C | at most 0.02 |  |  |  |  |  | not measured |
-| second integrator differential loop under integrating-phase load | at least 55 | 84.001 | deg | fast_hot | 84.001 | 89.201 | met on the schematic |
-| second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 92.303 | deg | slow_cold | 92.303 | 94.084 | met on the schematic |
-| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 | 12.807 | us | slow_cold | 12.406 | 12.807 | met on the schematic |
+| second integrator differential loop under integrating-phase load | at least 55 | 82.427 | deg | fast_hot | 82.427 | 87.811 | met on the schematic |
+| second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 91.453 | deg | slow_cold | 91.453 | 92.268 | met on the schematic |
+| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 |  | us |  |  |  | not measured |
 | worst error from -40 to 85 C after one-point trim, on the model with parameters from this corner and mismatch sample | at most 2 |  | C |  |  |  | not measured |
 | stretch goal of the same figure | at most 1 |  | C |  |  |  | not measured (stretch) |
 | failed checks of the counter, trim and model bench | at most 0 |  |  |  |  |  | not measured |
@@ -107,8 +114,8 @@ references, phase generator and int2 network as schematics around it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator core, drawn | at most 30000 | 26668 | um2 | the bounding box of int1_core | 26668 | 26668 | met |
-| first integrator within 0.1% of a 0.4 V differential output step, extracted core | at most 180 | 127.17 | ns | fast_hot | 121.03 | 127.17 | met |
+| first-integrator core, drawn | at most 30000 | 27169 | um2 | the bounding box of int1_core | 27169 | 27169 | met |
+| first integrator within 0.1% of a 0.4 V differential output step, extracted core | at most 180 | 131.1 | ns | fast_hot | 124.3 | 131.1 | met |
 
 The project's own rule script (`make rules`) counts no LU.b or wide-metal
 spacing violation on the drawn core in the same run.
