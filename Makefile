@@ -5,7 +5,7 @@
 CONFIG := signoff/giatherm.toml
 CORNER ?= typical
 
-.PHONY: all test generated caps scaling channel sim signoff clean
+.PHONY: all test generated caps clock scaling channel sim signoff clean
 
 all: generated test
 
@@ -21,9 +21,16 @@ generated:
 	cmp build/int1_caps.spice cells/int1_caps.spice
 	tclsh scripts/fit_scaling.tcl build/scaling.spice
 	cmp build/scaling.spice model/scaling.spice
+	tclsh scripts/gen_clock.tcl > build/clock.inc
+	cmp build/clock.inc benches/clock.inc
+	tclsh scripts/gen_ripple.tcl > build/ripple_stimulus.inc
+	cmp build/ripple_stimulus.inc benches/ripple_stimulus.inc
 
 caps:
 	tclsh scripts/gen_int1_caps.tcl > cells/int1_caps.spice
+
+clock:
+	tclsh scripts/gen_clock.tcl > benches/clock.inc
 
 scaling:
 	tclsh scripts/fit_scaling.tcl

@@ -30,8 +30,11 @@ rref   iref  0     10meg
 cref   iref  0     1p
 
 *--- clock, reset, swap ------------------------------------------------------------
-* clk rises at 0: p1 in the first half of each 400 ns cycle
-vclk   clks  0     pulse(0 {vdd} 0 1n 1n 199n 400n)
+* The clock and the time-step grid (benches/clock.inc): a PWL clock that keeps
+* every edge's breakpoints, and a breakpoint every 0.2 ns over the 14 ns after
+* each rising clk edge, so that no step crosses the comparator's regeneration
+* or reset whole (doc/failures.rst 4.5).
+.include benches/clock.inc
 rclk   clks  clk   100
 vrst   rsts  0     pwl(0 {vdd} 6190n {vdd} 6191n 0)
 rrst   rsts  rst   1k

@@ -26,7 +26,11 @@ rref   iref  0     10meg
 cref   iref  0     1p
 
 *--- clock and reset buffers on the macro's supply -----------------------------------
-vclk   clks  0     pulse(0 {vdd} 0 1n 1n 199n 400n)
+* The clock and the time-step grid (benches/clock.inc): a PWL clock that keeps
+* every edge's breakpoints, and a breakpoint every 0.2 ns over the 14 ns after
+* each rising clk edge, so that no step crosses the comparator's regeneration
+* or reset whole (doc/failures.rst 4.5).
+.include benches/clock.inc
 rclk   clks  clkb  100
 xc1n   clki  clkb  0     0     sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc1p   clki  clkb  vdd   vdd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
