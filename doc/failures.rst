@@ -257,6 +257,13 @@ in the circuit or bench. Figures name the simulation that showed them.
    without the grid took as long (31 min), so the grid is not the cost
    (signoff/pending).
 
+4.6 Start-up bench past its time-out
+   With the time-step grid the start-up bench takes about 9 minutes at
+   fast_hot on one thread. In the CI run of 2026-12-25 on a fresh clone, with
+   the three channel runs and the ripple samples beside it, it had not
+   finished after the bench's 10 minutes, and that run ended in SIGNOFF FAIL
+   on the startup row alone. The bench's time-out is now 30 minutes.
+
 5. Drawn core
 =============
 
