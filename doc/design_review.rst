@@ -51,9 +51,11 @@ named as such and stand in signoff/pending.
      - The ripple bench puts edges 0, 5 and 20 ns before the clk falling
        edge, in both directions, so before both p1 and p2 fall, over six
        mismatch samples at every corner. The switch coupling into vbe_l and
-       vbe_h is balanced by 280 fF from vdd to vbe_h. The row misses (at
-       slow_cold on schematic leaves, at every corner with the drawn switch
-       leaf extracted) and stands in signoff/pending.
+       vbe_h is balanced by 280 fF from vdd to vbe_h, and the drawn core
+       shields its summing nodes and top plates (doc/failures.rst 5.9). The
+       row is met at every corner and sample with the whole core extracted:
+       worst 47.54 dB at slow_cold sample 3 (CI run of 2026-12-25); its
+       60 dB stretch row is missed.
    * - R4
      - A strobe at the end of p1 adds a second cycle of loop delay, which
        makes the loop unstable for Cs2/Cint2 = 1 and triples the residue.

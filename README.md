@@ -46,14 +46,14 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 ## 3. Results
 
 The tables below are spec/table.md of the two sign-off configurations, from
-one run of .ci/run on a fresh clone (CI run of 2026-12-24, 55 minutes on 8
-cores shared with other simulations: 93 s for the drawn core, 53 minutes for
-the models configuration). The drawn core's configuration ended in SIGNOFF
-PASS. The models configuration ended in SIGNOFF FAIL on one row, startup,
-which had been met before and lost its figure at typical and fast_hot to
-the whole-channel convergence failure once the whole extracted core was
-simulated; that row was then added to signoff/pending, and every other
-failed item of that run was already on the list.
+one run of .ci/run on a fresh clone (CI run of 2026-12-25, 52 minutes on 8
+cores: 100 s for the drawn core, 49 minutes for the models
+configuration). The drawn core's configuration ended in SIGNOFF PASS and the
+models configuration in SIGNOFF OPEN: every row that it did not meet is a
+part not built yet (model, counter, trim procedure, flow) and stands in
+signoff/pending. An earlier CI run of the same day, with the start-up
+bench's time-out at 10 minutes, ended in SIGNOFF FAIL on that bench alone
+at fast_hot (doc/failures.rst 4.6); its figures were otherwise the same.
 
 In the models configuration the first-integrator core is simulated from its
 flat extraction wherever a bench takes the whole core (channel, ripple,
@@ -62,14 +62,12 @@ their own extractions plus the wiring between them. The other blocks are
 schematics with estimated wire loads, and signoff labels every row "on the
 schematic". None of the figures comes from the model yet. "Worst" is the
 worst corner or mismatch sample of the typical, slow_cold and fast_hot runs.
-Every row that is missed or not measured stands in signoff/pending with its
-reason and best figure. In short: the whole channel reads within 10 C at
-typical and slow_cold with the drawn core, the run at fast_hot still stops
-with 'timestep too small' after 214 of its 256 counted cycles, and so does
-the start-up bench at typical and fast_hot since it takes the whole
-extracted core (it was met with the leaves extracted one by one). The ripple
-row is met over every corner and sample, and the model, counter, trim
-procedure and flow are not built yet.
+In short: the whole channel now runs its 256 counted cycles at every corner
+with the drawn core and reads within 5.2 C untrimmed (0.37 C at fast_hot,
+1.28 C at slow_cold, 5.19 C at typical), the start-up and ripple rows are met
+at every corner and sample, and a whole-channel run takes 32 to 34 minutes
+on one thread against the 12 asked (signoff/pending). The benches' clock
+carries a time-step grid for convergence (doc/failures.rst 4.5).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,15 +76,15 @@ procedure and flow are not built yet.
 | first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 85.979 | deg | fast_hot | 85.979 | 88.753 | met on the schematic |
 | first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 88.307 | deg | slow_cold | 88.307 | 91.831 | met on the schematic |
 | first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 131.1 | ns | fast_hot | 124.3 | 131.1 | met on the schematic |
-| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 47.6 | dB | slow_cold sample 3 | 47.6 | 54.2 | met on the schematic |
-| stretch goal of the same figure | at least 60 | 47.6 | dB | slow_cold sample 3 | 47.6 | 54.2 | missed on the schematic (stretch) |
+| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 47.54 | dB | slow_cold sample 3 | 47.54 | 54.34 | met on the schematic |
+| stretch goal of the same figure | at least 60 | 47.54 | dB | slow_cold sample 3 | 47.54 | 54.34 | missed on the schematic (stretch) |
 | untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 5.186 | C | typical | 5.186 | 5.186 | met on the schematic |
-| the same reading at every corner, at the corner's own temperature | at most 10 |  | C |  |  |  | not measured |
-| average supply current of the whole channel while converting, on transistors | at most 180 | 130.54 | uA | typical | 130.54 | 130.54 | met on the schematic |
+| the same reading at every corner, at the corner's own temperature | at most 10 | 5.186 | C | typical | 0.366 | 5.186 | met on the schematic |
+| average supply current of the whole channel while converting, on transistors | at most 180 | 130.56 | uA | typical | 130.56 | 130.56 | met on the schematic |
 | 256-cycle bitstream mean on transistors against the model's, fixed sensor input at 27 C | at most 0.02 |  |  |  |  |  | not measured |
 | second integrator differential loop under integrating-phase load | at least 55 | 82.427 | deg | fast_hot | 82.427 | 87.811 | met on the schematic |
 | second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 91.453 | deg | slow_cold | 91.453 | 92.268 | met on the schematic |
-| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 |  | us |  |  |  | not measured |
+| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 | 13.203 | us | typical | 12.808 | 13.203 | met on the schematic |
 | worst error from -40 to 85 C after one-point trim, on the model with parameters from this corner and mismatch sample | at most 2 |  | C |  |  |  | not measured |
 | stretch goal of the same figure | at most 1 |  | C |  |  |  | not measured (stretch) |
 | failed checks of the counter, trim and model bench | at most 0 |  |  |  |  |  | not measured |
@@ -105,7 +103,7 @@ procedure and flow are not built yet.
 | strobe rising to bs settled, 1 mV input | at most 20 | 6.0194 | ns | slow_cold | 0.876 | 6.0194 | met on the schematic |
 | wrong decisions at +-1 mV, swap low and high | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | bs settled before the next p2 rises | at least 25 | 177.03 | ns | fast_hot | 177.03 | 178.78 | met on the schematic |
-| difference of the swap-low and swap-high half means of the 256-cycle run | at most 0.016 |  |  |  |  |  | not measured |
+| difference of the swap-low and swap-high half means of the 256-cycle run | at most 0.016 | 0.0078125 |  | fast_hot | 0 | 0.0078125 | met on the schematic |
 
 The drawn core's configuration (signoff/int1_core.toml) also passes DRC, LVS
 and extraction on the core and its four leaves, and its planted layout fault.
@@ -137,12 +135,13 @@ From a fresh clone:
 
 The drawn leaves are simulated from their extraction, so `make layout` comes
 before any bench. Other targets: `make sim BENCH=ota_ac CORNER=slow_cold` runs
-one bench at one corner, `make signoff` runs the models configuration,
-`make scaling` refits the temperature scaling, `make generated` checks that
-every generated file matches its generator, `make layout-png` redraws the
-picture of the core, and `make crossings` runs the block benches at the corner
-crossings (outside CI, results in doc/crossings.rst). CI runs .ci/run, which
-signs off both configurations in signoff/.
+one bench at one corner, `make signoff` runs the models configuration, `make
+scaling` refits the temperature scaling, `make clock` rewrites the benches'
+clock and time-step grid, `make generated` checks that every generated file
+matches its generator, `make layout-png` redraws the picture of the core, and
+`make crossings` runs the block benches at the corner crossings (outside CI,
+results in doc/crossings.rst). CI runs .ci/run, which signs off both
+configurations in signoff/.
 
 ## 5. Open items
 
