@@ -21,26 +21,12 @@ set repeat_at 300
 set grid_step 0.2
 set grid_span 14
 
+source [file join [file dirname [info script]] pwl.tcl]
+
 proc ns {t} {
     set s [format %.1f $t]
     regsub {\.0$} $s {} s
     return "${s}n"
-}
-
-proc emit {head words tail} {
-    set line "$head pwl("
-    set out ""
-    set first 1
-    foreach w $words {
-        if {[string length $line] + [string length $w] > 78} {
-            append out $line \n
-            set line "+                  "
-        }
-        append line [expr {$first ? "" : " "}] $w
-        set first 0
-    }
-    append out $line ") $tail"
-    return $out
 }
 
 #--- clock: first cycle, then one repeated cycle from repeat_at -------------------
@@ -72,6 +58,6 @@ puts "* clk rises at 0 and every $period ns ($edge ns edges, p1 in the first hal
 puts "* both sources repeat from $repeat_at ns. The grid puts a breakpoint every"
 puts "* $grid_step ns over the $grid_span ns after each rising clk edge and loads nothing."
 puts ""
-puts [emit "vclk   clks  0    " $clock "r=[ns $repeat_at]"]
-puts [emit "vgrid  grid  0    " $grid "r=[ns $repeat_at]"]
+puts [pwl_source "vclk   clks  0    " $clock "r=[ns $repeat_at]"]
+puts [pwl_source "vgrid  grid  0    " $grid "r=[ns $repeat_at]"]
 puts "rgrid  grid  0     1k"

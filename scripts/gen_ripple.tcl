@@ -23,6 +23,8 @@ set switch_at  160
 set segments   {0 low 0 high 5 low 5 high 20 low 20 high}
 
 #--- ripple ------------------------------------------------------------------------
+source [file join [file dirname [info script]] pwl.tcl]
+
 proc level {name amplitude} { return [expr {$name eq "high" ? $amplitude : -$amplitude}] }
 proc other {name} { return [expr {$name eq "high" ? "low" : "high"}] }
 
@@ -65,19 +67,10 @@ proc bits_pwl {pattern first last period invert vdd} {
     return $points
 }
 
-proc emit {head points unit_value} {
-    set words {}
-    foreach {t v} $points { lappend words "${t}n" [expr {$unit_value eq "" ? $v : ($v ? $unit_value : 0)}] }
-    set line "$head pwl("
-    set out ""
-    foreach w $words {
-        if {[string length $line] + [string length $w] > 78} {
-            append out $line \n
-            set line "+     "
-        }
-        append line " " $w
-    }
-    append out $line ")"
+# Formats "time value" pairs; a non-empty unit_value replaces each 1 with it.
+proc words {points unit_value} {
+    set out {}
+    foreach {t v} $points { lappend out "${t}n [expr {$unit_value eq "" ? $v : ($v ? $unit_value : 0)}]" }
     return $out
 }
 
@@ -90,6 +83,6 @@ puts "* 1 MHz, 50 mV square wave whose edges fall x ns before the clk falling"
 puts "* edge (x = 0, 5, 20), each in both directions."
 puts "* Bits from cycle $first_bit on: $pattern, repeated."
 puts ""
-puts [emit "vrip  vrs   vsrc " $points ""]
-puts [emit "vbs   bss   0    " [bits_pwl $pattern $first_bit $last_cycle $period 0 1] "{vdd}"]
-puts [emit "vbsb  bsbs  0    " [bits_pwl $pattern $first_bit $last_cycle $period 1 1] "{vdd}"]
+puts [pwl_source "vrip  vrs   vsrc " [words $points ""]]
+puts [pwl_source "vbs   bss   0    " [words [bits_pwl $pattern $first_bit $last_cycle $period 0 1] "{vdd}"]]
+puts [pwl_source "vbsb  bsbs  0    " [words [bits_pwl $pattern $first_bit $last_cycle $period 1 1] "{vdd}"]]

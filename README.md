@@ -65,8 +65,8 @@ worst corner or mismatch sample of the typical, slow_cold and fast_hot runs.
 In short: the whole channel now runs its 256 counted cycles at every corner
 with the drawn core and reads within 5.2 C untrimmed (0.37 C at fast_hot,
 1.28 C at slow_cold, 5.19 C at typical), the start-up and ripple rows are met
-at every corner and sample, and a whole-channel run takes 32 to 34 minutes
-on one thread against the 12 asked (signoff/pending). The benches' clock
+at every corner and sample, and a whole-channel run takes 31 minutes on one
+thread against the 12 asked (signoff/pending). The benches' clock
 carries a time-step grid for convergence (doc/failures.rst 4.5).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
