@@ -46,14 +46,15 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 ## 3. Results
 
 The tables below are spec/table.md of the two sign-off configurations, from
-one run of .ci/run on a fresh clone (CI run of 2026-12-25, 52 minutes on 8
-cores: 100 s for the drawn core, 49 minutes for the models
+one run of .ci/run on a fresh clone (last CI run of 2026-12-25, 43 minutes
+on 8 cores: 98 s for the drawn core, 41 minutes for the models
 configuration). The drawn core's configuration ended in SIGNOFF PASS and the
 models configuration in SIGNOFF OPEN: every row that it did not meet is a
 part not built yet (model, counter, trim procedure, flow) and stands in
-signoff/pending. An earlier CI run of the same day, with the start-up
-bench's time-out at 10 minutes, ended in SIGNOFF FAIL on that bench alone
-at fast_hot (doc/failures.rst 4.6); its figures were otherwise the same.
+signoff/pending. Of two earlier CI runs of the same day, one (start-up
+bench's time-out at 10 minutes) ended in SIGNOFF FAIL on that bench alone at
+fast_hot (doc/failures.rst 4.6), and one gave the same table as the last in
+SIGNOFF OPEN (52 minutes) before the stimulus generators were merged.
 
 In the models configuration the first-integrator core is simulated from its
 flat extraction wherever a bench takes the whole core (channel, ripple,
