@@ -5,6 +5,11 @@
 CONFIG := signoff/giatherm.toml
 CORNER ?= typical
 
+LAYOUT         := build/layout/int1_core.gds
+LAYOUT_SOURCES := layout/int1_core.tcl layout/rhigh_marks.py layout/wiring.tcl \
+                  layout/wiring.py cells/int1_core.spice cells/ota.spice \
+                  cells/cmfb.spice cells/int1_switches.spice cells/int1_caps.spice
+
 .PHONY: all test generated caps clock scaling channel sim signoff clean
 
 all: generated test
@@ -37,13 +42,15 @@ scaling:
 
 #--- simulation ----------------------------------------------------------------
 # make channel: the whole channel at one corner; make sim BENCH=ota_ac CORNER=fast_hot
-channel:
+# The drawn leaves are simulated from their extraction, so each target builds
+# the layout first when it is missing or older than its sources.
+channel: $(LAYOUT)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
-sim:
+sim: $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: $(LAYOUT)
 	signoff run $(CONFIG)
 
 #--- layout --------------------------------------------------------------------
@@ -58,6 +65,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wiring.tcl
 	python3 layout/wiring.py build/layout/wiring/int1_core_hier.spice cells/int1_core.spice \
 	    build/layout/int1_wiring.spice
+
+$(LAYOUT): $(LAYOUT_SOURCES)
+	$(MAKE) layout
 
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/int1_core.gds -rd png=doc/int1_core_layout.png

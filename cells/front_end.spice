@@ -60,100 +60,25 @@ xin3    trim3_b  trim3    vss      vss      sg13_lv_nmos w=0.3u   l=0.13u ad=0.1
 * Every unit is a 10u/8u bottom device at 0.5 uA (code 16) under a 7u/0.5u
 * top device. The low density, long channel and self-cascode keep the 8x output
 * within 1 % of its current 0.1 V above the npn at 1.08 V, -40 C, slow corner
-* and code 31. The top devices only set the bottom drain voltage, so their
-* mismatch hardly matters and they use m. Their wells sit on their sources and
+* and code 31. Each group is one instance with m = its unit count: the kit
+* divides the mismatch sigma by sqrt(m w l), so one instance carries the
+* mismatch of the whole group, and each Newton iteration evaluates three
+* mirror devices instead of eighty. Their wells sit on their sources and
 * their width is no larger than needed, which keeps the vdd coupling into
 * vbe_l and vbe_h below 0.5 %.
 
 * master, 8 units, 3.75 uA at code 16
 * Eight units give the 55 pF mirror gate a settling time constant of about
 * 0.75 us, against 1.4 us with four.
-xmm1    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmm2    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmm3    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmm4    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmm5    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmm6    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmm7    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmm8    mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
+xmm     mid_m    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u  m=8
 xmmt    master   master   mid_m    mid_m    sg13_lv_pmos w=7u     l=0.5u  ad=2.38p  as=2.38p  pd=14.68u  ps=14.68u  m=8
 
 * 1x output, 8 units
-xml1    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xml2    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xml3    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xml4    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xml5    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xml6    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xml7    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xml8    mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
+xml     mid_l    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u  m=8
 xmlt    out_l    master   mid_l    mid_l    sg13_lv_pmos w=7u     l=0.5u  ad=2.38p  as=2.38p  pd=14.68u  ps=14.68u  m=8
 
 * 8x output, 64 units
-xmh1    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh2    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh3    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh4    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh5    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh6    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh7    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh8    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh9    mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh10   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh11   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh12   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh13   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh14   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh15   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh16   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh17   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh18   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh19   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh20   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh21   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh22   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh23   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh24   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh25   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh26   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh27   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh28   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh29   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh30   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh31   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh32   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh33   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh34   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh35   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh36   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh37   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh38   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh39   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh40   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh41   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh42   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh43   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh44   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh45   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh46   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh47   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh48   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh49   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh50   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh51   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh52   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh53   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh54   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh55   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh56   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh57   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh58   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh59   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh60   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh61   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh62   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh63   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
-xmh64   mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u
+xmh     mid_h    master   vdd      vdd      sg13_lv_pmos w=10u    l=8u    ad=3.4p   as=3.4p   pd=20.68u  ps=20.68u  m=64
 xmht    out_h    master   mid_h    mid_h    sg13_lv_pmos w=7u     l=0.5u  ad=2.38p  as=2.38p  pd=14.68u  ps=14.68u  m=64
 
 *--- start-up kick --------------------------------------------------------------
