@@ -629,7 +629,7 @@ for {set r -1} {$r <= 8} {incr r} {
 }
 set cap_shield vss
 build_leaf int1_caps $rows {sump dop vop vss outn dip vip vin din outp vss von don sumn} inside bottom \
-    {outn dip vip vin din outp vss sump dop vop von don sumn}
+    {vip dip outn outp din vin vss sump dop vop von don sumn}
 set cap_shield ""
 
 #===============================================================================
@@ -702,7 +702,7 @@ build_centred int1_switches {
         {dev xs_d3n} {tap vss}}}
     {p {{tap vdd} {dev xs_d1p} {dev xs_d2p} {dev xs_v1p} {dev xr_op}
         {dev xs_v4p} {dev xs_d4p} {dev xs_d3p} {tap vdd}}}
-} {} left top {outp vdd outn dip vip vin din vbe_l vbe_h vss dop vop sump sumn von don vss vcm_in}
+} {} left top {outp vdd outn dip vip dip din vin din vbe_l vbe_h vss dop vop sump sumn von don vss vcm_in}
 
 #===============================================================================
 # int1_core
@@ -715,8 +715,8 @@ build_centred int1_switches {
 # summing-node common mode moves by several mV under supply ripple.
 build_core {xsw xota} {xcap xcmfb} {
     vbe_l vbe_h bs bs_b swap swq swqb rst vdd p1 p1b p1d p1db p2 p2b p2d
-    p2db ibias v1p cmfb v1n vcm_out vcm_in dip din vip vin vss dop vop sump
-    vbias_cm sumn von don vss
+    p2db ibias v1p cmfb v1n vcm_out vcm_in dip vip dip din vin din vss dop vop
+    sump vbias_cm sumn von don vss
 }
 cellname delete (UNNAMED)
 writeall force
