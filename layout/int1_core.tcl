@@ -702,7 +702,7 @@ build_centred int1_switches {
         {dev xs_d3n} {tap vss}}}
     {p {{tap vdd} {dev xs_d1p} {dev xs_d2p} {dev xs_v1p} {dev xr_op}
         {dev xs_v4p} {dev xs_d4p} {dev xs_d3p} {tap vdd}}}
-} {} left top {outp vdd outn dip vip dip din vin din vbe_l vbe_h vss dop vop sump sumn von don vss vcm_in}
+} {} left top {vip dip outp vdd outn vbe_l vbe_h vss dop vop sump sumn von don vss vcm_in din vin vbe_h}
 
 #===============================================================================
 # int1_core
