@@ -266,6 +266,22 @@ in the circuit or bench. Figures name the simulation that showed them.
    finished after the bench's 10 minutes, and that run ended in SIGNOFF FAIL
    on the startup row alone. The bench's time-out is now 30 minutes.
 
+4.7 Start-up figure set by the bench's own reset
+   The start-up bench held rst until 12.19 us, 2 us after the supply ramp,
+   so its 12.8 to 13.2 us was the bench's release plus a cycle. Each output
+   common mode was judged against its own last samples, so a block left at
+   zero current would have passed. rst now falls 10 ns before the first clk
+   falling edge after the ramp (10.19 us), the front end runs at trim code 0,
+   vbe_l and vbe_h are judged at each p1 end against their final values
+   (0.1 mV) and against the DC operating point of an unloaded front end in a
+   second analysis of the same deck (2 mV), and the common modes against the
+   DC vcm_out (20 mV). The run ends at 20.4 us. Runs with `signoff sim
+   signoff/giatherm.toml startup --corner C --samples 0` on 2026-12-25 gave
+   14.80 us at typical, 16.41 us at slow_cold and 15.60 us at fast_hot, each
+   set by vbe_l settling to 0.1 mV, which ended 0.28, 0.97 and 0.44 mV from
+   its unloaded DC value. A run takes about 4.5 minutes on one thread (252 s
+   at typical, 272 s at fast_hot).
+
 5. Drawn core
 =============
 
@@ -362,6 +378,63 @@ in the circuit or bench. Figures name the simulation that showed them.
    (signoff sim runs of 2026-12-24). The largest path left is the front
    end's ΔVBE, which stays up to 0.4 mV off for over 100 ns after a supply
    step while iref recovers.
+
+5.10 VBE plates drawing charge from vbe_l
+   The charge-balance bench (benches/charge_balance.sp) gave a charge ratio
+   of 0.47952 at typical against 0.47640 from the same deck's DC front end
+   with alpha = 10, an error of 0.00312, and 0.00573 at slow_cold and
+   0.00135 at fast_hot (`signoff sim signoff/giatherm.toml charge_balance
+   --corner C --samples 0`, 2026-12-25). The same deck with schematic leaves
+   gave 0.000014, 0.00047 and 0.00025. At typical vbe_l dropped by about
+   9 mV at the start of every phase and recovered with a time constant of
+   about 68 ns, so it was still 0.48 mV low when the plates opened, and the
+   sampled dVBE was 0.44 mV high. vbe_h moved by only 1.1 mV and recovered
+   to 44 uV.
+
+   Each phase connects one VBE plate (vip or vin) to vbe_l from vss, so every
+   capacitance of that plate to a net other than vbe_l and its own dVBE plate
+   draws C VBE from vbe_l, and a coupling between vip and vin, which always
+   move in opposite directions, draws twice that. The flat extraction held
+   41 fF between vip and vin (17.7 fF in the switch leaf's adjacent spines and
+   tracks, 14.6 fF in the core channel, 8.9 fF in the array's spines), which
+   is about 50 fC a phase at 27 C against the 2.5 fC left over between Cs
+   dVBE and Cv VBE. A copy of the flat netlist without that one capacitor
+   read an error of 0.00055 at typical and vbe_l within 10 uV of its DC
+   value at the sampling instant.
+
+   The VBE plates now run only beside their own dVBE plate or a vbe_l or
+   vbe_h track, which cost nothing or half as much. In the core channel
+   each sits between two tracks of its own dVBE plate (dip vip dip din vin
+   din), the switch leaf's rank starts with vip and dip and ends with din,
+   vin and a second vbe_h spine, and the array's spine order starts with
+   vip and ends with vin. The coupling between vip and vin fell to 1.6 fF.
+   The error is now 0.00044 at typical, 0.00137 at slow_cold and 0.00039 at
+   fast_hot (same command, 2026-12-25), against the row's 0.0005.
+
+5.11 Cross coupling between the branches in the array
+   In a copy of the flat netlist at typical, removing the 0.42 fF from vop
+   to vin and the 0.21 fF from von to vip lowered the charge ratio by
+   0.0015, and removing the 1.71 fF from dop to din and 1.93 fF from don to
+   dip raised it by 0.0009. A top plate facing the other side's input
+   plate subtracts from its branch's charge, so these couplings take 0.6 %
+   from Cv and 0.35 % from Cs, which moves alpha by about 0.25 % and the
+   charge ratio by about +0.0006. They come from the top-plate island of
+   each unit facing the bottom plate of its right-hand neighbour: eighteen
+   Cs units face a unit of the other side, and the four Cv units sit in a
+   checkerboard at the centre. Not changed: a placement without such
+   neighbours needs dummies on both sides of every Cv unit, and the array
+   holds four.
+
+5.12 Charge-ratio row at slow_cold
+   At slow_cold the same deck gives 0.00047 with schematic leaves and
+   0.00137 with the drawn core, against 0.0005. Most of it is the front
+   end: vbe_l (6 pF behind the npn's 1/gm at code 16) has not recovered
+   from the phase's sampling charge when the plates open, and at -40 C the
+   Cv VBE draw is no longer balanced by Cs dVBE. In a copy of the flat
+   netlist, removing every remaining parasitic of vip and vin except to its
+   own top plate and its own dVBE plate moved the error to -0.00096, so no
+   amount of VBE-plate wiring alone meets the row at all three corners. The
+   row stands unmet at slow_cold.
 
 6. Project rule script
 ======================
