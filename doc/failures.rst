@@ -411,19 +411,39 @@ in the circuit or bench. Figures name the simulation that showed them.
    The error is now 0.00044 at typical, 0.00137 at slow_cold and 0.00039 at
    fast_hot (same command, 2026-12-25), against the row's 0.0005.
 
-5.11 Cross coupling between the branches in the array
-   In a copy of the flat netlist at typical, removing the 0.42 fF from vop
-   to vin and the 0.21 fF from von to vip lowered the charge ratio by
-   0.0015, and removing the 1.71 fF from dop to din and 1.93 fF from don to
-   dip raised it by 0.0009. A top plate facing the other side's input
-   plate subtracts from its branch's charge, so these couplings take 0.6 %
-   from Cv and 0.35 % from Cs, which moves alpha by about 0.25 % and the
-   charge ratio by about +0.0006. They come from the top-plate island of
-   each unit facing the bottom plate of its right-hand neighbour: eighteen
-   Cs units face a unit of the other side, and the four Cv units sit in a
-   checkerboard at the centre. Not changed: a placement without such
+5.11 Charge-ratio error left in the drawn core
+   After the fix of section 5.10 the charge-balance deck reads 0.47683 at
+   typical against 0.47640. Copies of the flat netlist of that run, each
+   with one group of capacitors removed (ngspice on the run's deck at
+   typical, 2026-12-25), split the rest as follows.
+
+   ======================================================  ============  ============
+   capacitors removed                                      charge ratio  swap halves
+   ======================================================  ============  ============
+   none                                                    0.47683       0.0028 apart
+   vop to vin 0.42 fF, von to vip 0.21 fF                  0.47529
+   dop to din 1.71 fF, don to dip 1.93 fF                  0.47772
+   switch-leaf gate lines to summing nodes and top plates  0.47611       0.0023 apart
+   switch-leaf gate lines to vss, vdd and each other       0.47684       0.0002 apart
+   ======================================================  ============  ============
+
+   A top plate facing the other side's input plate subtracts from its
+   branch's charge, so the first two groups take 0.6 % from Cv and 0.35 %
+   from Cs, which moves alpha by about 0.25 %. They come from the top-plate
+   island of each unit facing the bottom plate of its right-hand neighbour:
+   eighteen Cs units face a unit of the other side, and the four Cv units
+   sit in a checkerboard at the centre. A placement without such
    neighbours needs dummies on both sides of every Cv unit, and the array
-   holds four.
+   holds four. The 58 couplings of the gate lines (gvc, gdc, gds, gdsb, fa,
+   fab, fb and the swap latch's lx and lz) to summing nodes and top plates
+   are 20 to 90 aF each and unequal between the sides (sump to gvc 89 aF
+   and none to sumn, dop to fb 88 aF and don to fb 21 aF). Each 50 aF of
+   such a difference carries about 0.06 fC a cycle on a 1.2 V edge, the
+   whole 0.0005 of the row. Without the gate lines' own capacitance to
+   vss, vdd and each other the two swap halves agree, so those loads set
+   the halves apart, most likely through the switching edges; the swap
+   removes that difference from the mean, as it is meant to. None of these
+   is changed.
 
 5.12 Charge-ratio row at slow_cold
    At slow_cold the same deck gives 0.00047 with schematic leaves and
