@@ -27,12 +27,12 @@ cref   iref  0     1p
 
 *--- clock, reset, swap ------------------------------------------------------------
 * clk starts high, falls at 300 ns and every 400 ns. rst is released 10 ns
-* before the first falling edge, swap changes on the rising edge before step 6.
+* before the first falling edge, swap changes on the rising edge before step 7.
 vclk   clks  0     pwl(0 {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd} 700n {vdd} 701n 0 900n 0) r=500n
 rclk   clks  clk   100
 vrst   rsts  0     pwl(0 {vdd} 290n {vdd} 291n 0)
 rrst   rsts  rst   1k
-vswap  swaps 0     pwl(0 {swap*vdd} 2500n {swap*vdd} 2501n {vdd-swap*vdd})
+vswap  swaps 0     pwl(0 {swap*vdd} 2900n {swap*vdd} 2901n {vdd-swap*vdd})
 rswap  swaps swap  1k
 
 *--- trim code -------------------------------------------------------------------
@@ -49,10 +49,10 @@ rt0    t0s   t0    1k
 
 *--- fixed bitstream --------------------------------------------------------------
 * The bit of each integrating phase is set 5 ns after the clk rise before it,
-* where the comparator would set it. Pattern 1 0 1 1 0 0 in each half.
+* where the comparator would set it: 1 0 1 1 0 0 1, then 1 0 1 1 0 0.
 vbit   bits  0     pwl(0 {vdd} 505n {vdd} 506n 0 905n 0 906n {vdd} 1705n {vdd}
-+                  1706n 0 2505n 0 2506n {vdd} 2905n {vdd} 2906n 0 3305n 0
-+                  3306n {vdd} 4105n {vdd} 4106n 0)
++                  1706n 0 2505n 0 2506n {vdd} 3305n {vdd} 3306n 0 3705n 0
++                  3706n {vdd} 4505n {vdd} 4506n 0)
 rbit   bits  bitn  1k
 xbn    bs_b  bitn  0     0     sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbp    bs_b  bitn  vdd   vdd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -91,14 +91,14 @@ baid2  0     xi2.cmfb  i = {time > 0 ? 0 : 1e-6 * ((v(v2p) + v(v2n)) / 2 + v(xi2
 
 .control
 save v(vdd) v(clk) v(bs) v(swq) v(v1p) v(v1n) v(vbe_l) v(vbe_h)
-tran 2n 5.11u
+tran 2n 5.51u
 rusage all
 
 *--- one row a clk falling edge -------------------------------------------------
 let v1d   = v(v1p) - v(v1n)
 let half  = v(vdd)[0] / 2
 let first = v(swq)[0] gt half
-let count = 13
+let count = 14
 let edge  = vector(count)
 let s     = vector(count)
 let b     = vector(count)

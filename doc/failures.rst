@@ -380,12 +380,14 @@ in the circuit or bench. Figures name the simulation that showed them.
    step while iref recovers.
 
 5.10 VBE plates drawing charge from vbe_l
-   The charge-balance bench (benches/charge_balance.sp) gave a charge ratio
-   of 0.47952 at typical against 0.47640 from the same deck's DC front end
-   with alpha = 10, an error of 0.00312, and 0.00573 at slow_cold and
-   0.00135 at fast_hot (`signoff sim signoff/giatherm.toml charge_balance
-   --corner C --samples 0`, 2026-12-25). The same deck with schematic leaves
-   gave 0.000014, 0.00047 and 0.00025. At typical vbe_l dropped by about
+   The charge-balance bench (benches/charge_balance.sp) gives a charge
+   ratio of 0.47950 at typical on the core as first drawn, against 0.47640
+   from the same deck's DC front end with alpha = 10, an error of 0.00310,
+   and 0.00565 at slow_cold and 0.00128 at fast_hot (the bench's deck from
+   `signoff sim signoff/giatherm.toml charge_balance --corner C --samples 0`
+   run by ngspice with the first layout's flat extraction, 2026-12-25). The
+   same deck with schematic leaves (`--schematic`) gives 0.000016, 0.00047
+   and 0.00027. At typical vbe_l dropped by about
    9 mV at the start of every phase and recovered with a time constant of
    about 68 ns, so it was still 0.48 mV low when the plates opened, and the
    sampled dVBE was 0.44 mV high. vbe_h moved by only 1.1 mV and recovered
@@ -400,7 +402,8 @@ in the circuit or bench. Figures name the simulation that showed them.
    is about 50 fC a phase at 27 C against the 2.5 fC left over between Cs
    dVBE and Cv VBE. A copy of the flat netlist without that one capacitor
    read an error of 0.00055 at typical and vbe_l within 10 uV of its DC
-   value at the sampling instant.
+   value at the sampling instant (an earlier version of the bench with 20
+   counted steps).
 
    The VBE plates now run only beside their own dVBE plate or a vbe_l or
    vbe_h track, which cost nothing or half as much. In the core channel
@@ -408,14 +411,16 @@ in the circuit or bench. Figures name the simulation that showed them.
    din), the switch leaf's rank starts with vip and dip and ends with din,
    vin and a second vbe_h spine, and the array's spine order starts with
    vip and ends with vin. The coupling between vip and vin fell to 1.6 fF.
-   The error is now 0.00044 at typical, 0.00137 at slow_cold and 0.00039 at
-   fast_hot (same command, 2026-12-25), against the row's 0.0005.
+   The error is now 0.00041 at typical, 0.00130 at slow_cold and 0.00037 at
+   fast_hot (same command on the present layout, 2026-12-25), against the
+   row's 0.0005.
 
 5.11 Charge-ratio error left in the drawn core
    After the fix of section 5.10 the charge-balance deck reads 0.47683 at
-   typical against 0.47640. Copies of the flat netlist of that run, each
-   with one group of capacitors removed (ngspice on the run's deck at
-   typical, 2026-12-25), split the rest as follows.
+   typical against 0.47640 (a version of the bench with twelve counted
+   steps; the present one reads 0.47681). Copies of the flat netlist of
+   that run, each with one group of capacitors removed (ngspice on the
+   run's deck at typical, 2026-12-25), split the rest as follows.
 
    ======================================================  ============  ============
    capacitors removed                                      charge ratio  swap halves
@@ -447,7 +452,7 @@ in the circuit or bench. Figures name the simulation that showed them.
 
 5.12 Charge-ratio row at slow_cold
    At slow_cold the same deck gives 0.00047 with schematic leaves and
-   0.00137 with the drawn core, against 0.0005. Most of it is the front
+   0.00130 with the drawn core, against 0.0005. Most of it is the front
    end: vbe_l (6 pF behind the npn's 1/gm at code 16) has not recovered
    from the phase's sampling charge when the plates open, and at -40 C the
    Cv VBE draw is no longer balanced by Cs dVBE. In a copy of the flat
