@@ -6,8 +6,9 @@ giatherm charge_balance: first-integrator steps under a fixed bitstream, both sw
 * time-step grid. Figures come from benches/post/charge_balance.tcl, which
 * reads charge_balance.dat.
 
-* reltol 1e-2 moved the mean of the two halves by 1.4e-5 against reltol
-* 1e-4 at typical (each half by 1e-3) and halves the run time of 1e-3.
+* reltol 1e-2 reads the mean of the two halves 6e-5 above reltol 1e-4 at
+* typical, and each half within 1e-3; reltol 1e-3 reads both within 6e-5 and
+* takes 2.4 times as long (60 s on one thread).
 .options method=gear reltol=1e-2 klu
 
 .include cells/int1_core.spice
