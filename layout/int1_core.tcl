@@ -613,7 +613,8 @@ proc build_core {below above order} {
 # plate beside an output track is a switched capacitor across Cint (a leak
 # of 11 % a cycle when dop ran beside outn), and one beside a bottom plate
 # adds to Cs or Cv alone and moves their ratio. The order flips every row so
-# that like tracks face each other. Spines sit at the array centre.
+# that like tracks face each other. Spines sit at the array centre, vip and
+# vin at the two ends of their row.
 
 set rows {}
 for {set r -1} {$r <= 8} {incr r} {
@@ -674,11 +675,14 @@ build_centred ota {
 # int1_switches
 #===============================================================================
 # Logic in the lower rows; the sampling switches above mirror about the
-# centre, so dip/din, vip/vin and sump/sumn see the same wiring. In the
-# channels and port spines the moving plates and outputs keep apart from the
-# top plates and summing nodes, with vss between them; vdd sits between the
-# OTA outputs only, and the digital spines beyond vcm_in, away from the
-# summing nodes. A second vss spine outside don matches the one outside dop.
+# centre. In the channels and port spines the moving plates and outputs keep
+# apart from the top plates and summing nodes, with vss between them; vdd
+# sits between the OTA outputs only, and the digital spines beyond vcm_in,
+# away from the summing nodes. A second vss spine outside don matches the one
+# outside dop. vip and vin take the first and last places, each beside its
+# own dVBE plate: every femtofarad from a VBE plate to another net draws
+# about 0.6 fC from vbe_l in each phase, which vbe_l has not recovered when
+# the plates open. A second vbe_h spine keeps the digital spines off vin.
 
 build_centred int1_switches {
     {n {{tap vss} {dev xl_tgn} {dev xl_i1n} {dev xl_i2n} {dev xl_fbn}
@@ -712,7 +716,9 @@ build_centred int1_switches {
 # nets, the references, the moving plates, vss, then the top plates and
 # summing node of one side, vbias_cm, those of the other side and a vss
 # shield. dop and don must see the same capacitance to quiet nets, since the
-# summing-node common mode moves by several mV under supply ripple.
+# summing-node common mode moves by several mV under supply ripple. Each VBE
+# plate runs between two tracks of its own dVBE plate, the only neighbour
+# that draws nothing from vbe_l.
 build_core {xsw xota} {xcap xcmfb} {
     vbe_l vbe_h bs bs_b swap swq swqb rst vdd p1 p1b p1d p1db p2 p2b p2d
     p2db ibias v1p cmfb v1n vcm_out vcm_in dip vip dip din vin din vss dop vop
