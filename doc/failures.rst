@@ -276,11 +276,12 @@ in the circuit or bench. Figures name the simulation that showed them.
    (0.1 mV) and against the DC operating point of an unloaded front end in a
    second analysis of the same deck (2 mV), and the common modes against the
    DC vcm_out (20 mV). The run ends at 20.4 us. Runs with `signoff sim
-   signoff/giatherm.toml startup --corner C --samples 0` on 2026-12-25 gave
-   14.80 us at typical, 16.41 us at slow_cold and 15.60 us at fast_hot, each
-   set by vbe_l settling to 0.1 mV, which ended 0.28, 0.97 and 0.44 mV from
-   its unloaded DC value. A run takes about 4.5 minutes on one thread (252 s
-   at typical, 272 s at fast_hot).
+   signoff/giatherm.toml startup --corner C --samples 0` on the present
+   layout (2026-12-25) gave 14.80 us at typical, 16.01 us at slow_cold and
+   15.60 us at fast_hot, each set by vbe_l settling to 0.1 mV, which ended
+   0.07, 0.53 and 0.44 mV from its unloaded DC value. A run takes 4.4 to
+   5.0 minutes on one thread (266 s at slow_cold, 272 s at fast_hot, 300 s
+   at typical beside seven other runs).
 
 5. Drawn core
 =============
