@@ -11,10 +11,10 @@ giatherm channel: power-up, reset, then 256 counted cycles with swap at the half
 * before counted cycle 128.
 * Figures come from benches/post/channel.tcl, which reads channel.dat.
 
-* Gear, reltol 1e-3 and KLU. Trap leaves the kit MOS model's internal gate
-* nodes (about 0.13 ps) ringing at nanosecond steps, and the run then stops
-* with 'timestep too small'.
-.options method=gear reltol=1e-3 klu
+* Trap, reltol 1e-3 and KLU. With the clock's time-step grid trap finishes
+* at every corner in about half the time points of gear (doc/failures.rst
+* 9.1); without the grid it stops with 'timestep too small'.
+.options method=trap reltol=1e-3 klu
 
 .include cells/int1_core.spice
 .include cells/int2.spice
@@ -31,9 +31,10 @@ cref   iref  0     1p
 
 *--- clock, reset, swap ------------------------------------------------------------
 * The clock and the time-step grid (benches/clock.inc): a PWL clock that keeps
-* every edge's breakpoints, and a breakpoint every 0.2 ns over the 14 ns after
-* each rising clk edge, so that no step crosses the comparator's regeneration
-* or reset whole (doc/failures.rst 4.5).
+* every edge's breakpoints, and breakpoints over the 2 ns after each clk edge
+* and the 14 ns after each rising one, so that no step crosses the phase
+* generator's edges or the comparator's regeneration and reset whole
+* (doc/failures.rst 4.5 and 9.1).
 .include benches/clock.inc
 rclk   clks  clk   100
 vrst   rsts  0     pwl(0 {vdd} 6190n {vdd} 6191n 0)

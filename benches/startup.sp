@@ -11,10 +11,9 @@ giatherm startup: 10 us supply ramp from a fully discharged state
 * and vcm_gen (dcref = 1), since the whole macro has none. Figures:
 * benches/post/startup.tcl, from startup.dat and startup_dc.dat.
 
-* Gear, reltol 1e-3 and KLU. Trap leaves the kit MOS model's internal gate
-* nodes (about 0.13 ps) ringing at nanosecond steps, and the run then stops
-* with 'timestep too small'.
-.options method=gear reltol=1e-3 klu
+* Trap, reltol 1e-3 and KLU, with the clock's time-step grid, as in the
+* channel bench (doc/failures.rst 9.1).
+.options method=trap reltol=1e-3 klu
 
 .include cells/int1_core.spice
 .include cells/int2.spice
@@ -44,9 +43,10 @@ cref   iref  0     1p
 
 *--- clock and reset buffers on the macro's supply -----------------------------------
 * The clock and the time-step grid (benches/clock.inc): a PWL clock that keeps
-* every edge's breakpoints, and a breakpoint every 0.2 ns over the 14 ns after
-* each rising clk edge, so that no step crosses the comparator's regeneration
-* or reset whole (doc/failures.rst 4.5).
+* every edge's breakpoints, and breakpoints over the 2 ns after each clk edge
+* and the 14 ns after each rising one, so that no step crosses the phase
+* generator's edges or the comparator's regeneration and reset whole
+* (doc/failures.rst 4.5 and 9.1).
 .include benches/clock.inc
 rclk   clks  clkb  100
 xc1n   clki  clkb  0     0     sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -176,3 +176,38 @@ shows it where a part exists.
        int1_loop simulates the four leaves from their own extractions plus
        the wiring between them, taken from a hierarchical extraction of the
        core by make layout (layout/wiring.py).
+
+3. Findings of the review of the drawn channel
+==============================================
+
+The whole channel with the drawn core was read once more for serious faults,
+with the charge balance of every whole-channel run of the CI and six more
+runs at other conditions computed beside it. Each finding below gives the
+failing case, its fix and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 24 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The drawn core's ΔVBE branch carried about 1 % more charge than the
+       DC front end: a charge ratio of 0.47938 at typical against 0.47638,
+       a reading 1.95 C high, and an estimated -1.3 C at 85 C after a
+       trim at 27 C.
+     - high
+     - The VBE plates drew charge from vbe_l through 41 fF between vip and
+       vin in the switch leaf, the core channel and the array's spines
+       (doc/failures.rst 5.10). They now run only beside their own ΔVBE
+       plate or a vbe_l or vbe_h track, which leaves 1.6 fF. What remains
+       in the core is split in doc/failures.rst 5.11.
+     - The charge_balance bench on the extracted core against the same
+       deck's DC front end, own row charge_balance_mu at 0.0005. Met at
+       typical (0.00041) and fast_hot (0.00037), missed at slow_cold
+       (0.00130, of which 0.00047 with schematic leaves), so the row
+       stands in signoff/pending. The model takes each branch's charge
+       from the same deck.
