@@ -490,3 +490,58 @@ in the circuit or bench. Figures name the simulation that showed them.
    dip and overshoot by about 10 mV. Decoupling bias_p, bias_pc and bias_nc
    (1 pF, 0.48 pF, 0.48 pF) in a copy reached 44.15 dB nominal and made other
    ripple phases worse, so it was not kept. Not fixed yet.
+
+9. Run time
+===========
+
+9.1 Time points of the whole-channel runs
+   The channel bench took 26.8 minutes of CPU time at typical with gear, a
+   0.2 ns grid over the 14 ns after each rising clk edge and the front end's
+   mirror units as separate instances (`signoff sim signoff/giatherm.toml
+   channel --corner typical --samples 0`, 2026-12-25, beside six other
+   runs). Device evaluation takes about 90 % of a run (ngspice's `rusage
+   all`: 267 of 299 s of transient time in the load), so the cost follows
+   the Newton iterations, and those follow the time points.
+
+   The record of a trap run with the same grid holds 421 time points a
+   cycle. 330 of them fall in the 14 ns of the grid, about 24 a nanosecond,
+   57 in the 20 ns after the clk falling edge and about 30 in the rest of
+   the cycle, where the 20 ns maximum step holds. ngspice starts the step
+   after each breakpoint at a tenth of the interval to the next one and
+   lets it double from there, so a 0.2 ns grid takes about five steps an
+   interval, whatever the circuit does. The grid, not the switching,
+   set most of the cost.
+
+   The front end's 80 mirror units are now three instances with m (the
+   kit's mismatch scales with 1/sqrt(m w l), so each instance carries the
+   mismatch of its group), which leaves about 520 MOS instances in a
+   whole-channel run. Runs of the channel deck by ngspice on one thread, at
+   typical unless named, 2026-12-25, beside four to seven other runs:
+
+   =============================================  ======================================
+   method and grid after each clk edge            result
+   =============================================  ======================================
+   gear, 0.2 ns over 14 ns after rising           stopped at 12.2004 us, 0.4 ns after a
+                                                  clk falling edge ('timestep too
+                                                  small', npn named)
+   gear, 0.2 ns after rising (14 ns) and          finished, 27.3 min, 683 points a cycle
+   falling (10 ns)
+   trap, 0.2 ns over 14 ns after rising           finished, 18.5 min, 421 points a cycle
+   trap, 1 ns over 14 ns after rising             stopped at 60.40022 us, 0.22 ns after a
+                                                  clk rising edge
+   trap, 0.5 ns over 14 ns after rising           finished at typical, slow_cold and
+                                                  fast_hot, 13.9 to 14.1 min, 252 points
+   trap, 0.5 ns over 10 ns after rising           finished, 13.0 min
+   trap, 0.2 ns over 2 ns after both edges,       finished at typical, slow_cold and
+   0.5 ns to 14 ns after rising                   fast_hot, 14.3 to 15.0 min, 308 points
+   =============================================  ======================================
+
+   Every finished run at a corner gave the same bitstream (typical: mean
+   0.480469, 29.65 C; slow_cold: 0.378906, -36.19 C; fast_hot: 0.566406,
+   85.37 C, on the layout of that day). The two stops fell within half a
+   nanosecond of a clk edge, where the phase generator's first gates switch,
+   and not only in the comparator's regeneration. The benches now use trap
+   with the last grid: 0.2 ns over the first 2 ns after every clk edge and
+   0.5 ns over the rest of the 14 ns after each rising edge
+   (benches/clock.inc). A whole-channel run takes about 14.5 CPU-minutes,
+   against 27 before.
