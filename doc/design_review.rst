@@ -211,3 +211,15 @@ failing case, its fix and the test or run that covers it now.
        (0.00130, of which 0.00047 with schematic leaves), so the row
        stands in signoff/pending. The model takes each branch's charge
        from the same deck.
+   * - T5
+     - The start-up bench held rst until 12.19 us, so its 12.8 to 13.2 us
+       was its own release plus a cycle, and each common mode was judged
+       against its own last samples, so a block left at zero current would
+       have passed.
+     - medium
+     - rst is released as the supply ramp ends (10.19 us), the front end
+       runs at trim code 0, vbe_l and vbe_h are judged at the end of each p1
+       against their final values (0.1 mV) and against an unloaded front
+       end's DC operating point from a second analysis of the same deck
+       (2 mV), and the output common modes against vcm_out (20 mV).
+     - The startup row with the bench as fixed (doc/failures.rst 4.7).

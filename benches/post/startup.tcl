@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 # Usage: tclsh benches/post/startup.tcl [DATA [DC]]
 # DATA defaults to $SIGNOFF_DIR/startup.dat, DC to startup_dc.dat beside it.
-# Settled: vbe_l and vbe_h stay within 0.1 mV of their final values and 4 mV
+# Settled: vbe_l and vbe_h stay within 0.1 mV of their final values and 2 mV
 # of the unloaded front end's DC values, both output common modes within
 # 20 mV of vcm_out's DC value, and the bitstream has risen and fallen since.
 # vbe_l and vbe_h are sampled at each clk fall, where p1 ends and the
@@ -17,10 +17,7 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval startup {
     variable band  0.02
     variable final 1e-4
-    # The VBE plates draw about 2 Cv VBE a cycle from vbe_l, which holds it
-    # 2.5 mV below the unloaded front end at code 0 and slow_cold; a block
-    # left at zero current sits hundreds of millivolts away.
-    variable dc    4e-3
+    variable dc    2e-3
     variable tail  5
     variable delay 150e-9
 }
