@@ -98,6 +98,14 @@ proc model_error::main {} {
     }
     figure residue_largest_c $largest
 
+    # the same loop without the swap, for comparison
+    set largest 0.0
+    foreach record [model::run $image $path [trim::sweep_cases [dict get $result code]] $dir no_swap +swap_off] {
+        set size [expr {abs([dict get $record residue]) * $scale_a / [dict get $record cycles]}]
+        if {$size > $largest} { set largest $size }
+    }
+    figure residue_largest_no_swap_c $largest
+
     figure model_wall_s [expr {([clock milliseconds] - $model_start) / 1000.0}] %.1f
     figure bench_wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f
 }

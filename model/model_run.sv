@@ -32,8 +32,9 @@ module model_run;
     // rises on the rising edge before the second half. Each bit is bs as its
     // p2 begins.
     int  ones, ones_low, ones_high;
-    real v1_half, v1_end, mu_low, mu_high;
+    real v1_half, v1_end, mu_low, mu_high, span;
     string bits;
+    bit  swap_off;    // +swap_off keeps swap low, for comparison only
 
     task automatic convert(input int cycles);
         real a, c;
@@ -51,7 +52,8 @@ module model_run;
                 v1_half = v1;
                 a = step_vbe; c = step_dvbe;
                 mu_low = c / (c - a);
-                clk = 1'b1; swap = 1'b1;
+                span = c - a;
+                clk = 1'b1; swap = !swap_off;
                 #(PERIOD / 2);
             end else if (k > 0) begin
                 clk = 1'b1;
@@ -68,7 +70,7 @@ module model_run;
         end
         v1_end = v1;
         a = step_vbe; c = step_dvbe;
-        mu_high = (-c) / (a - c);
+        mu_high = c / (c - a);
         clk = 1'b1;
     endtask
 
@@ -76,12 +78,13 @@ module model_run;
     initial begin
         string cases_path, out_path, line;
         int    in, out, count, code, cycles, index;
-        real   celsius, supply, span, residue;
+        real   celsius, supply, residue;
         bit    keep_bits;
 
         if (!$value$plusargs("cases=%s", cases_path)) $fatal(1, "model_run: no +cases=FILE");
         if (!$value$plusargs("out=%s", out_path))     $fatal(1, "model_run: no +out=FILE");
         keep_bits = $test$plusargs("bits");
+        swap_off = $test$plusargs("swap_off");
         in = $fopen(cases_path, "r");
         if (in == 0) $fatal(1, "model_run: cannot open %s", cases_path);
         out = $fopen(out_path, "w");
@@ -102,9 +105,9 @@ module model_run;
 
             // Residue in counts: each half's ones differ from its balance by
             // its v1 change over the step span, and the swap negates the
-            // second half's (span measured at the end of the run).
-            span = step_dvbe - step_vbe;
-            residue = (v1_end - 2.0 * v1_half) / (swap ? -span : span);
+            // second half's.
+            if (swap_off) residue = -v1_end / span;
+            else          residue = (v1_end - 2.0 * v1_half) / span;
             $fwrite(out, "case %0d %.3f %.4f %0d %0d %0d %0d %0d %.6f %.9e %.9e %.9f %.9f\n",
                     index, celsius, supply, code, cycles, ones, ones_low, ones_high,
                     residue, v1_half, v1_end, mu_low, mu_high);

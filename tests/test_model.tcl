@@ -75,6 +75,16 @@ test model-trim-direction {more current lowers the count, by the trim's steps} -
          [expr {abs($exact_high - 4096 * [ideal_mu 27 31]) < 0.01}]
 } -result {1 1 1}
 
+test model-residue-no-swap {without the swap the residue is the v1 change alone} -body {
+    set path [params {}]
+    set result {}
+    foreach record [model::run $image $path {{-40 1.2 16 4096} {85 1.08 16 4096}} $scratch noswap +swap_off] {
+        set expected [expr {4096 * [ideal_mu [dict get $record temperature] 16]}]
+        lappend result [expr {abs([dict get $record ones] - [dict get $record residue] - $expected) < 0.01}]
+    }
+    set result
+} -result {1 1}
+
 #--- swap ------------------------------------------------------------------------------
 test model-swap-npn {a dVBE error of one swap state shows in its half only} -body {
     set up [expr {log(8.0) * 1.01}]

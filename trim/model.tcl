@@ -38,7 +38,8 @@ proc model::build {dir} {
 }
 
 # cases: list of {temperature vdd code cycles}. Returns the parsed cases.
-proc model::run {image params cases dir {tag run}} {
+# extra: more plusargs, for example +swap_off
+proc model::run {image params cases dir {tag run} {extra {}}} {
     if {![file readable $params]} { error "model: no parameter file $params" }
     set text ""
     foreach case $cases {
@@ -49,7 +50,7 @@ proc model::run {image params cases dir {tag run}} {
     set out_path  [file join $dir $tag.out]
     write_text $case_path $text
     file delete -force $out_path
-    if {[catch {exec vvp -n $image +model_params=$params +cases=$case_path +out=$out_path 2>@1} message]} {
+    if {[catch {exec vvp -n $image +model_params=$params +cases=$case_path +out=$out_path {*}$extra 2>@1} message]} {
         error "model: vvp failed: $message"
     }
     if {[regexp {FATAL|ERROR} $message]} { error "model: vvp reported: $message" }
