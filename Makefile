@@ -10,7 +10,8 @@ LAYOUT_SOURCES := layout/int1_core.tcl layout/rhigh_marks.py layout/wiring.tcl \
                   layout/wiring.py cells/int1_core.spice cells/ota.spice \
                   cells/cmfb.spice cells/int1_switches.spice cells/int1_caps.spice
 
-.PHONY: all test generated caps clock scaling channel sim signoff clean
+.PHONY: all test generated caps clock scaling channel sim signoff clean \
+        model-error channel-model
 
 all: generated test
 
@@ -52,6 +53,17 @@ sim: $(LAYOUT)
 
 signoff: $(LAYOUT)
 	signoff run $(CONFIG)
+
+#--- model ---------------------------------------------------------------------
+# make model-error CORNER=slow_cold SAMPLES=6: trim error on the model, two
+# samples at a time; make channel-model: the whole channel against the model.
+SAMPLES ?= 0
+
+model-error: $(LAYOUT)
+	signoff sim -j 2 $(CONFIG) model_error --corner $(CORNER) --samples $(SAMPLES)
+
+channel-model: $(LAYOUT)
+	signoff sim -j 1 $(CONFIG) channel_model --corner $(CORNER)
 
 #--- layout --------------------------------------------------------------------
 # The drawn first-integrator core in build/layout/, the capacitance of its

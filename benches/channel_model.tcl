@@ -100,10 +100,11 @@ proc channel_model::main {arguments} {
     set vdd [wave::env SIGNOFF_VDD]
     set temperature [wave::env SIGNOFF_TEMP]
 
-    # model parameters by the command of model_error, at this corner
+    # Model parameters by the command of model_error, with the branch charges
+    # taken at this run's temperature and supply only.
     set params [file join $dir model_params.txt]
     if {[llength $arguments] == 0 || ![file exists $params]} {
-        lassign [model_params::measure [file join $dir params]] values report
+        lassign [model_params::measure [file join $dir params] [list [list $temperature $vdd 16]]] values report
         model_params::write $params $values [model_params::note]
         puts "channel_model: [model_params::note]"
         foreach item $report {

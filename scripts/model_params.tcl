@@ -4,6 +4,8 @@
 #-------------------------------------------------------------------------------
 # Usage: tclsh scripts/model_params.tcl OUTPUT   (in a signoff command bench)
 
+source [file join [file dirname [file normalize [info script]]] .. benches post charge_balance.tcl]
+
 namespace eval model_params {
     variable root      [file normalize [file join [file dirname [info script]] ..]]
     variable supplies  {1.08 1.2 1.32}
@@ -19,6 +21,13 @@ namespace eval model_params {
     variable int2_gain 0.5
     variable adder_v1  [expr {4.0 / 6.0}]
     variable adder_v2  [expr {2.0 / 6.0}]
+
+    # conditions {temperature vdd code} of the charge-balance runs
+    variable charge_conditions {{-40 1.2 16} {27 1.2 16} {85 1.2 16}}
+
+    # The trim steps are swept at 1.2 V only: from 1.08 to 1.32 V the ends of
+    # the trim moved by 0.06 mV at typical, about 0.015 C.
+    variable code_supply 1.2
 
     # CPU seconds of every simulation, summed
     variable cpu 0.0
@@ -91,6 +100,7 @@ proc model_params::expect_file {path} {
 # a mismatch sample draws them as the whole-channel decks do.
 proc model_params::front_end_deck {header netlist} {
     variable supplies
+    variable code_supply
     variable t_first
     variable t_step
     variable t_count
@@ -132,8 +142,10 @@ proc model_params::front_end_deck {header netlist} {
             append deck "alter vswap_b dc = [expr {(1 - $swap) * $vdd}]\n"
             append deck "dc temp $t_first $t_last $t_step\n"
             append deck "wrdata fe_sweep_${index}_$swap.data v(vbe_l) v(vbe_h)\n"
-            append deck "dc vcode 0 31 1 temp 27 27 1\n"
-            append deck "wrdata fe_code_${index}_$swap.data v(vbe_l) v(vbe_h)\n"
+            if {$vdd == $code_supply} {
+                append deck "dc vcode 0 31 1 temp 27 27 1\n"
+                append deck "wrdata fe_code_$swap.data v(vbe_l) v(vbe_h)\n"
+            }
         }
         incr index
     }
@@ -410,18 +422,104 @@ proc model_params::read_ota {log} {
 }
 
 #--- branch charges ---------------------------------------------------------------------
-# Stand-in until the charge-balance deck is merged: the charges of the ideal
-# branches, 2 Cv VBE and 2 Cs dVBE, with the sample's capacitors.
-proc model_params::branch_charges {} {
+# The charge-balance deck (benches/charge_balance.sp) on the corner's cells,
+# one run a condition {temperature vdd code}. Each run of the same deck and
+# seed draws the same silicon. Its own include of the schematic core is
+# dropped, since the cells hold the drawn core's extraction.
+proc model_params::charge_deck {header netlist temperature vdd code} {
+    variable root
+    set lines [split [read_text [file join $root benches charge_balance.sp]] \n]
+    set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            if {$path eq "cells/int1_core.spice"} { continue }
+            set line ".include [file join $root $path]"
+        }
+        append deck "$line\n"
+    }
+    append deck "* condition of this run\n.temp $temperature\n.param vdd = $vdd\n.param code = $code\n.param swap = 0\n"
+    # .end must stay last
+    regsub {\n\.end\n(.*)$} $deck "\n\\1" deck
+    return "$deck.end\n"
+}
+
+# Steps and DC front end of each swap state from one run's record:
+# {state c a vbe dvbe}, c and a with the OTA's finite gain taken out as the
+# model applies it.
+proc model_params::charge_steps {path cv cs cint gain} {
+    set data [wave::read $path]
+    set results [balance::measure $data]
+    set swaps [wave::column $data swap]
+    set dc_l  [wave::column $data dc_l]
+    set dc_h  [wave::column $data dc_h]
+    set steps {}
+    foreach result $results {
+        lassign $result state mu c a
+        set row [lsearch -exact -real $swaps [expr {double($state)}]]
+        if {$row < 0} { error "model_params: no DC row for swap state $state in $path" }
+        set vbe  [lindex $dc_l $row]
+        set dvbe [expr {[lindex $dc_h $row] - $vbe}]
+        set c [expr {$c * (1.0 + (1.0 + $cs / $cint) / $gain)}]
+        set a [expr {$a * (1.0 + (1.0 + $cv / $cint) / $gain)}]
+        lappend steps [list $state $c $a $vbe $dvbe]
+    }
+    return $steps
+}
+
+# Fit of each branch over every condition and both swap states:
+#   step = sign (g0 + g1 (T - Tr)) K X + F
+# with sign +1 for the dVBE branch with swap low and its opposite otherwise,
+# K = 2 C/Cint, X the DC VBE or dVBE, and F the part that the swap does not
+# invert (OTA offset, injection at the OTA-side plates). The VBE branch takes
+# g1 = 0. points: {temperature state c a vbe dvbe}.
+proc model_params::fit_charges {points cv cs cint} {
+    variable t_ref
+    variable kelvin
+    set temperatures [lsort -unique -real [lmap point $points {lindex $point 0}]]
+    set rows_s {}
+    set rows_v {}
+    foreach point $points {
+        lassign $point temperature state c a vbe dvbe
+        set sign [expr {$state ? -1.0 : 1.0}]
+        set xs [expr {$sign * 2.0 * $cs / $cint * $dvbe}]
+        set xv [expr {-$sign * 2.0 * $cv / $cint * $vbe}]
+        set row [list $c $xs]
+        if {[llength $temperatures] > 1} { lappend row [expr {$xs * ($temperature + $kelvin - $t_ref)}] }
+        lappend rows_s [concat $row 1.0]
+        lappend rows_v [list $a $xv 1.0]
+    }
+    set fit_s [least_squares $rows_s]
+    if {[llength $temperatures] == 1} { set fit_s [linsert $fit_s 1 0.0] }
+    lassign $fit_s g0 g1 f_s
+    lassign [least_squares $rows_v] gv f_v
+    set worst 0.0
+    foreach row $rows_s { set worst [expr {max($worst, abs([lindex $row 0] - [fitted $row $fit_s $temperatures]))}] }
+    foreach row $rows_v { set worst [expr {max($worst, abs([lindex $row 0] - $gv * [lindex $row 1] - $f_v))}] }
+    return [list $gv $f_v $g0 $g1 $f_s $worst]
+}
+
+proc model_params::fitted {row fit temperatures} {
+    lassign $fit g0 g1 f
+    if {[llength $temperatures] > 1} {
+        return [expr {$g0 * [lindex $row 1] + $g1 * [lindex $row 2] + $f}]
+    }
+    return [expr {$g0 * [lindex $row 1] + $f}]
+}
+
+# Model table entries from the fit, the same for every supply. The model
+# multiplies each fixed charge by the swap's sign, so a charge that the swap
+# does not invert is entered with opposite signs in the two states.
+proc model_params::charge_table {fit cint} {
     variable supplies
+    lassign $fit gv f_v g0 g1 f_s
     set table {}
     for {set k 0} {$k < [llength $supplies]} {incr k} {
-        foreach swap {0 1} {
-            dict set table gain_vbe.$k.$swap 1.0
-            dict set table gain_dvbe.$k.$swap 1.0
-            dict set table gain_slope.$k.$swap 0.0
-            dict set table fixed_vbe.$k.$swap 0.0
-            dict set table fixed_dvbe.$k.$swap 0.0
+        foreach swap {0 1} sign {1.0 -1.0} {
+            dict set table gain_vbe.$k.$swap   $gv
+            dict set table gain_dvbe.$k.$swap  $g0
+            dict set table gain_slope.$k.$swap $g1
+            dict set table fixed_vbe.$k.$swap  [expr {-$sign * $f_v * $cint}]
+            dict set table fixed_dvbe.$k.$swap [expr {$sign * $f_s * $cint}]
         }
     }
     return $table
@@ -430,14 +528,16 @@ proc model_params::branch_charges {} {
 #--- measure ---------------------------------------------------------------------------
 # Runs every deck in dir and returns {params report}: the parameter dict and
 # a list of {name value format} for the bench to print.
-proc model_params::measure {dir} {
+proc model_params::measure {dir {conditions ""}} {
     variable supplies
     variable t_ref
     variable int2_gain
     variable adder_v1
     variable adder_v2
+    variable charge_conditions
     variable cpu
     set cpu 0.0
+    if {$conditions ne ""} { set charge_conditions $conditions }
     set header  [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]
     file mkdir $dir
@@ -449,10 +549,8 @@ proc model_params::measure {dir} {
     simulate $dir front_end [front_end_deck $header $netlist]
     set worst_vbe 0.0
     set worst_ratio 0.0
-    set worst_trim 0.0
     for {set k 0} {$k < [llength $supplies]} {incr k} {
         dict set params supply.$k.0 [lindex $supplies $k]
-        set trim_points {}
         foreach swap {0 1} {
             set sweep [read_sweep [file join $dir fe_sweep_${k}_$swap.data]]
             lassign [fit_vbe [lmap point $sweep {lrange $point 0 1}]] vg0 vbe_ref eta residual
@@ -467,15 +565,20 @@ proc model_params::measure {dir} {
             dict set params eta.$k.$swap $eta
             dict set params ln_ratio.$k.$swap $l0
             dict set params ln_slope.$k.$swap $l1
-            set codes [read_sweep [file join $dir fe_code_${k}_$swap.data] 0 1 32]
-            set vbe16 [lindex $codes 16 1]
-            foreach point $codes {
-                lassign $point code vbe
-                lappend trim_points [list [expr {int(round($code))}] $vbe $vbe16]
-            }
         }
-        set steps [fit_trim $trim_points]
-        set worst_trim [expr {max($worst_trim, [lindex $steps end])}]
+    }
+    set trim_points {}
+    foreach swap {0 1} {
+        set codes [read_sweep [file join $dir fe_code_$swap.data] 0 1 32]
+        set vbe16 [lindex $codes 16 1]
+        foreach point $codes {
+            lassign $point code vbe
+            lappend trim_points [list [expr {int(round($code))}] $vbe $vbe16]
+        }
+    }
+    set steps [fit_trim $trim_points]
+    set worst_trim [lindex $steps end]
+    for {set k 0} {$k < [llength $supplies]} {incr k} {
         for {set bit 0} {$bit < 5} {incr bit} { dict set params trim_ln.$k.$bit [lindex $steps $bit] }
     }
     lappend report [list vbe_fit_residual_uv [expr {1e6 * $worst_vbe}] %.1f]
@@ -492,15 +595,36 @@ proc model_params::measure {dir} {
     # OTA at the corner's supply
     lassign [read_ota [simulate $dir ota [ota_deck $header $netlist [env SIGNOFF_VDD]]]] gain offset
     dict set params ota_gain $gain
-    dict set params ota_offset $offset
     lappend report [list ota_gain_db [expr {20 * log10($gain)}] %.2f]
-    lappend report [list ota_offset_mv [expr {1e3 * $offset}] %.4f]
+    lappend report [list ota_leaf_offset_mv [expr {1e3 * $offset}] %.4f]
+
+    # branch charges, with the core's own offset in their fixed parts
+    set points {}
+    set index 0
+    foreach condition $charge_conditions {
+        lassign $condition temperature vdd code
+        set run [file join $dir charge_$index]
+        file mkdir $run
+        simulate $run charge_balance [charge_deck $header $netlist $temperature $vdd $code]
+        foreach step [charge_steps [file join $run charge_balance.dat] $cv $cs $cint $gain] {
+            lappend points [concat $temperature $step]
+        }
+        incr index
+    }
+    set fit [fit_charges $points $cv $cs $cint]
+    lassign $fit gv f_v g0 g1 f_s worst
+    set params [dict merge $params [charge_table $fit $cint]]
+    dict set params ota_offset 0.0
+    lappend report [list gain_vbe $gv %.6f]
+    lappend report [list gain_dvbe $g0 %.6f]
+    lappend report [list fixed_vbe_uv [expr {1e6 * $f_v}] %.2f]
+    lappend report [list fixed_dvbe_uv [expr {1e6 * $f_s}] %.2f]
+    lappend report [list charge_fit_residual_uv [expr {1e6 * $worst}] %.2f]
 
     dict set params int2_gain $int2_gain
     dict set params adder_v1 $adder_v1
     dict set params adder_v2 $adder_v2
     dict set params cmp_offset 0.0
-    set params [dict merge $params [branch_charges]]
     lappend report [list params_cpu_s $cpu %.1f]
     return [list $params $report]
 }
@@ -516,7 +640,9 @@ proc model_params::write {path params note} {
 
 proc model_params::note {} {
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none"}]
-    return "corner [env SIGNOFF_CORNER] seed $seed; branch charges from the stand-in 2 Cv VBE and 2 Cs dVBE (no charge-balance deck)"
+    variable charge_conditions
+    set conditions [join [lmap condition $charge_conditions {format "%s C %s V code %s" {*}$condition}] ", "]
+    return "corner [env SIGNOFF_CORNER] seed $seed; branch charges from the charge-balance deck at $conditions"
 }
 
 proc model_params::main {arguments} {
