@@ -30,8 +30,8 @@ module giatherm_model (
     //--- parameters ------------------------------------------------------------
     // Tables hold one value for each supply and swap state, [table][2 k + s].
     localparam int VG0 = 0, VBE_REF = 1, ETA = 2, LN_RATIO = 3, LN_SLOPE = 4,
-                   GAIN_VBE = 5, GAIN_DVBE = 6, GAIN_SLOPE = 7, FIXED_VBE = 8,
-                   FIXED_DVBE = 9, TABLES = 10;
+                   GAIN_VBE = 5, GAIN_DVBE = 6, GAIN_SLOPE = 7, GAIN_CURVE = 8,
+                   FIXED_VBE = 9, FIXED_DVBE = 10, TABLES = 11;
 
     real t_ref;                                  // K, reference of the VBE fit
     real supply  [0:SUPPLIES-1];
@@ -110,6 +110,7 @@ module giatherm_model (
             else if (base == "gain_vbe")   id = GAIN_VBE;
             else if (base == "gain_dvbe")  id = GAIN_DVBE;
             else if (base == "gain_slope") id = GAIN_SLOPE;
+            else if (base == "gain_curve") id = GAIN_CURVE;
             else if (base == "fixed_vbe")  id = FIXED_VBE;
             else if (base == "fixed_dvbe") id = FIXED_DVBE;
             else $fatal(1, "model: unknown parameter %s", name);
@@ -194,8 +195,9 @@ module giatherm_model (
     endfunction
 
     function automatic real charge_dvbe(input real celsius, input int s, input real v);
-        real gain;
-        gain = pick(GAIN_DVBE, s, v) + pick(GAIN_SLOPE, s, v) * (celsius + KELVIN - t_ref);
+        real gain, offset;
+        offset = celsius + KELVIN - t_ref;
+        gain = pick(GAIN_DVBE, s, v) + pick(GAIN_SLOPE, s, v) * offset + pick(GAIN_CURVE, s, v) * offset * offset;
         return gain * 2.0 * cs * dvbe(celsius, s, v) + pick(FIXED_DVBE, s, v);
     endfunction
 

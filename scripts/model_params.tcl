@@ -467,11 +467,12 @@ proc model_params::charge_steps {path cv cs cint gain} {
 }
 
 # Fit of each branch over every condition and both swap states:
-#   step = sign (g0 + g1 (T - Tr)) K X + F
+#   step = sign (g0 + g1 (T - Tr) + g2 (T - Tr)^2) K X + F
 # with sign +1 for the dVBE branch with swap low and its opposite otherwise,
 # K = 2 C/Cint, X the DC VBE or dVBE, and F the part that the swap does not
-# invert (OTA offset, injection at the OTA-side plates). The VBE branch takes
-# g1 = 0. points: {temperature state c a vbe dvbe}.
+# invert (OTA offset, injection at the OTA-side plates). g1 and g2 are fitted
+# where two and three temperatures are given, and the VBE branch has neither.
+# points: {temperature state c a vbe dvbe}.
 proc model_params::fit_charges {points cv cs cint} {
     variable t_ref
     variable kelvin
@@ -483,27 +484,27 @@ proc model_params::fit_charges {points cv cs cint} {
         set sign [expr {$state ? -1.0 : 1.0}]
         set xs [expr {$sign * 2.0 * $cs / $cint * $dvbe}]
         set xv [expr {-$sign * 2.0 * $cv / $cint * $vbe}]
+        set offset [expr {$temperature + $kelvin - $t_ref}]
         set row [list $c $xs]
-        if {[llength $temperatures] > 1} { lappend row [expr {$xs * ($temperature + $kelvin - $t_ref)}] }
+        if {[llength $temperatures] > 1} { lappend row [expr {$xs * $offset}] }
+        if {[llength $temperatures] > 2} { lappend row [expr {$xs * $offset * $offset}] }
         lappend rows_s [concat $row 1.0]
         lappend rows_v [list $a $xv 1.0]
     }
     set fit_s [least_squares $rows_s]
-    if {[llength $temperatures] == 1} { set fit_s [linsert $fit_s 1 0.0] }
-    lassign $fit_s g0 g1 f_s
+    set f_s [lindex $fit_s end]
+    lassign [concat [lrange $fit_s 0 end-1] 0.0 0.0] g0 g1 g2
     lassign [least_squares $rows_v] gv f_v
     set worst 0.0
-    foreach row $rows_s { set worst [expr {max($worst, abs([lindex $row 0] - [fitted $row $fit_s $temperatures]))}] }
-    foreach row $rows_v { set worst [expr {max($worst, abs([lindex $row 0] - $gv * [lindex $row 1] - $f_v))}] }
-    return [list $gv $f_v $g0 $g1 $f_s $worst]
-}
-
-proc model_params::fitted {row fit temperatures} {
-    lassign $fit g0 g1 f
-    if {[llength $temperatures] > 1} {
-        return [expr {$g0 * [lindex $row 1] + $g1 * [lindex $row 2] + $f}]
+    foreach row $rows_s {
+        set fitted $f_s
+        foreach coefficient [lrange $fit_s 0 end-1] x [lrange $row 1 end-1] {
+            set fitted [expr {$fitted + $coefficient * $x}]
+        }
+        set worst [expr {max($worst, abs([lindex $row 0] - $fitted))}]
     }
-    return [expr {$g0 * [lindex $row 1] + $f}]
+    foreach row $rows_v { set worst [expr {max($worst, abs([lindex $row 0] - $gv * [lindex $row 1] - $f_v))}] }
+    return [list $gv $f_v $g0 $g1 $g2 $f_s $worst]
 }
 
 # Model table entries from the fit, the same for every supply. The model
@@ -511,13 +512,14 @@ proc model_params::fitted {row fit temperatures} {
 # does not invert is entered with opposite signs in the two states.
 proc model_params::charge_table {fit cint} {
     variable supplies
-    lassign $fit gv f_v g0 g1 f_s
+    lassign $fit gv f_v g0 g1 g2 f_s
     set table {}
     for {set k 0} {$k < [llength $supplies]} {incr k} {
         foreach swap {0 1} sign {1.0 -1.0} {
             dict set table gain_vbe.$k.$swap   $gv
             dict set table gain_dvbe.$k.$swap  $g0
             dict set table gain_slope.$k.$swap $g1
+            dict set table gain_curve.$k.$swap $g2
             dict set table fixed_vbe.$k.$swap  [expr {-$sign * $f_v * $cint}]
             dict set table fixed_dvbe.$k.$swap [expr {$sign * $f_s * $cint}]
         }
@@ -612,7 +614,7 @@ proc model_params::measure {dir {conditions ""}} {
         incr index
     }
     set fit [fit_charges $points $cv $cs $cint]
-    lassign $fit gv f_v g0 g1 f_s worst
+    lassign $fit gv f_v g0 g1 g2 f_s worst
     set params [dict merge $params [charge_table $fit $cint]]
     dict set params ota_offset 0.0
     lappend report [list gain_vbe $gv %.6f]

@@ -60,7 +60,7 @@ test fit-trim-known {the trim fit returns each bit's step} -body {
 # Steps of a core with known gains and unswapped parts, at three temperatures
 # and both swap states, with the npn pair unequal between the states.
 set caps {49e-15 492e-15 984e-15}
-proc core_points {gv f_v g0 g1 f_s} {
+proc core_points {gv f_v g0 g1 f_s {g2 0.0}} {
     lassign $::caps cv cs cint
     set points {}
     foreach t {-40 27 85} {
@@ -69,7 +69,8 @@ proc core_points {gv f_v g0 g1 f_s} {
             set vt [model_params::thermal $t]
             set vbe [expr {0.6 - 0.0018 * ($t - 27) + 0.001 * $state}]
             set dvbe [expr {$vt * (2.08 + 0.01 * $state)}]
-            set g [expr {$g0 + $g1 * ($t + 273.15 - 300.15)}]
+            set offset [expr {$t + 273.15 - 300.15}]
+            set g [expr {$g0 + $g1 * $offset + $g2 * $offset * $offset}]
             set c [expr {$sign * $g * 2 * $cs / $cint * $dvbe + $f_s}]
             set a [expr {-$sign * $gv * 2 * $cv / $cint * $vbe + $f_v}]
             lappend points [list $t $state $c $a $vbe $dvbe]
@@ -80,14 +81,15 @@ proc core_points {gv f_v g0 g1 f_s} {
 
 test fit-charges-known {the charge fit returns gains and unswapped parts} -body {
     lassign $caps cv cs cint
-    set fit [model_params::fit_charges [core_points 1.002 3e-4 1.011 -2e-5 -1e-4] $cv $cs $cint]
-    lassign $fit gv f_v g0 g1 f_s worst
-    list [format %.6f $gv] [format %.3e $f_v] [format %.6f $g0] [format %.3e $g1] [format %.3e $f_s] [expr {$worst < 1e-12}]
-} -result {1.002000 3.000e-04 1.011000 -2.000e-05 -1.000e-04 1}
+    set fit [model_params::fit_charges [core_points 1.002 3e-4 1.011 -2e-5 -1e-4 -7e-7] $cv $cs $cint]
+    lassign $fit gv f_v g0 g1 g2 f_s worst
+    list [format %.6f $gv] [format %.3e $f_v] [format %.6f $g0] [format %.3e $g1] [format %.3e $g2] \
+         [format %.3e $f_s] [expr {$worst < 1e-12}]
+} -result {1.002000 3.000e-04 1.011000 -2.000e-05 -7.000e-07 -1.000e-04 1}
 
 test fit-charges-other {other gains give other answers} -body {
     lassign $caps cv cs cint
-    lassign [model_params::fit_charges [core_points 0.99 -2e-4 0.995 0.0 2e-4] $cv $cs $cint] gv f_v g0 g1 f_s
+    lassign [model_params::fit_charges [core_points 0.99 -2e-4 0.995 0.0 2e-4] $cv $cs $cint] gv f_v g0 g1 g2 f_s
     list [format %.6f $gv] [format %.3e $f_v] [format %.6f $g0] [format %.3e $f_s]
 } -result {0.990000 -2.000e-04 0.995000 2.000e-04}
 
@@ -113,6 +115,34 @@ test charge-table-model {the model repeats the core's steps in both swap states}
         set sign [expr {$state ? -1.0 : 1.0}]
         set c [expr {$sign * 1.011 * 2 * $cs / $cint * $dvbe - 1e-4}]
         set a [expr {-$sign * 1.002 * 2 * $cv / $cint * 0.65 + 3e-4}]
+        lappend result [near [dict get $record $name] [expr {$c / ($c - $a)}] 2e-6]
+    }
+    set result
+} -result {1 1}
+
+test charge-table-model-hot {the gain's slope and curve reach the model at 85 C} -body {
+    lassign $caps cv cs cint
+    set fit [model_params::fit_charges [core_points 1.002 3e-4 1.011 -2e-5 -1e-4 -7e-7] $cv $cs $cint]
+    set table [model_params::charge_table $fit $cint]
+    set text [model::read_text [file join $root tests cases model_params_ideal.txt]]
+    foreach {name value} [concat $table [list cv $cv cs $cs cint $cint]] {
+        regsub -line "^[string map {. \\.} $name]\\s+\\S+\$" $text "$name $value" text
+    }
+    # ideal front end at 85 C: the VBE equation with 1.17 V, 0.65 V, eta 3.5
+    set vt [model_params::thermal 85]
+    set x [expr {358.15 / 300.15}]
+    set vbe [expr {1.17 - (1.17 - 0.65) * $x - 3.5 * $vt * log($x)}]
+    set dvbe [expr {$vt * log(8.0)}]
+    set gain [expr {1.011 - 2e-5 * 58 - 7e-7 * 58 * 58}]
+    set path [file join $::scratch hot.txt]
+    model::write_text $path $text
+    set image [model::build $::scratch]
+    lassign [model::run $image $path {{85 1.2 16 256}} $::scratch hot] record
+    set result {}
+    foreach state {0 1} name {mu_low mu_high} {
+        set sign [expr {$state ? -1.0 : 1.0}]
+        set c [expr {$sign * $gain * 2 * $cs / $cint * $dvbe - 1e-4}]
+        set a [expr {-$sign * 1.002 * 2 * $cv / $cint * $vbe + 3e-4}]
         lappend result [near [dict get $record $name] [expr {$c / ($c - $a)}] 2e-6]
     }
     set result
