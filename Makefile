@@ -21,11 +21,12 @@ test:
 
 #--- generated files -----------------------------------------------------------
 # Rebuilds each generated file in build/ and fails if the committed copy differs.
-generated:
+generated: $(LAYOUT)
 	mkdir -p build
 	tclsh scripts/gen_int1_caps.tcl > build/int1_caps.spice
 	cmp build/int1_caps.spice cells/int1_caps.spice
-	tclsh scripts/fit_scaling.tcl build/scaling.spice
+	$(SCALING_SIM)
+	tclsh scripts/fit_scaling.tcl --model $(SCALING_PARAMS) build/scaling.spice
 	cmp build/scaling.spice model/scaling.spice
 	tclsh scripts/gen_clock.tcl > build/clock.inc
 	cmp build/clock.inc benches/clock.inc
@@ -38,8 +39,15 @@ caps:
 clock:
 	tclsh scripts/gen_clock.tcl > benches/clock.inc
 
-scaling:
-	tclsh scripts/fit_scaling.tcl
+# The scaling is fitted on the model with the parameters that model_error
+# takes at the typical corner without mismatch (about 100 s of simulation).
+SCALING_RUN    := build/signoff/scaling
+SCALING_PARAMS := $(SCALING_RUN)/spec/model_error/typical/model_params.txt
+SCALING_SIM    := signoff sim -j 1 --out $(SCALING_RUN) $(CONFIG) model_error --corner typical --samples 0
+
+scaling: $(LAYOUT)
+	$(SCALING_SIM)
+	tclsh scripts/fit_scaling.tcl --model $(SCALING_PARAMS)
 
 #--- simulation ----------------------------------------------------------------
 # make channel: the whole channel at one corner; make sim BENCH=ota_ac CORNER=fast_hot

@@ -53,4 +53,26 @@ test fit-header {a wrong header fails} -body {
     fit_scaling::parse_sweep [string map {v(vbe_h) v(other)} [sweep 650.0 282.0]]
 } -returnCodes error -match glob -result {unexpected sweep header*}
 
+
+test fit-mu-known {a line through mean pairs is found} -body {
+    set pairs {}
+    foreach t {-40 0 27 85} { lappend pairs [list $t [expr {($t + 285.0) / 656.0}]] }
+    lassign [fit_scaling::fit_mu $pairs] a b worst
+    list [format %.3f $a] [format %.3f $b] [expr {$worst < 1e-9}]
+} -result {656.000 285.000 1}
+
+test fit-model-pairs {the model's residue-free means follow its charge balance} -body {
+    set pairs [fit_scaling::model_pairs [file join $root tests cases model_params_ideal.txt]]
+    set result [llength $pairs]
+    foreach pair [list [lindex $pairs 0] [lindex $pairs end]] {
+        lassign $pair t mu
+        set kelvin [expr {$t + 273.15}]
+        set vt [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
+        set vbe [expr {1.17 - 0.52 * $kelvin / 300.15 - 3.5 * $vt * log($kelvin / 300.15)}]
+        set dvbe [expr {$vt * log(8.0)}]
+        lappend result [expr {abs($mu - 10 * $dvbe / ($vbe + 10 * $dvbe)) < 1e-5}]
+    }
+    set result
+} -result {26 1 1}
+
 cleanupTests

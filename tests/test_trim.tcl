@@ -131,9 +131,9 @@ test trim-wrong-case {an output line for another case fails} -body {
 } -returnCodes error -match glob -result {*does not answer case 3*}
 
 #--- on the model -------------------------------------------------------------------------
-# Ideal parameters with the scaling's own slope of VBE (VG0 1.004 V at eta 3.5)
-# and VBE 2.8 mV below its own at 27 C read about 0.75 C high at code 16, and
-# about three codes up bring it back.
+# Ideal parameters with the slope of VBE that the line 648.284 mu - 281.8264
+# asks for (VG0 1.004 V at eta 3.5) and VBE 2.8 mV below its own at 27 C read
+# about 0.75 C high at code 16, and about three codes up bring it back.
 test trim-model {the trim on the model finds the code and a small error} -body {
     set params [file join $scratch model_params.txt]
     set text [model::read_text [file join $root tests cases model_params_ideal.txt]]
@@ -141,7 +141,7 @@ test trim-model {the trim on the model finds the code and a small error} -body {
     regsub -all -line {^(vg0\.\d\.\d)\s+\S+$} $text {\1 1.004} text
     model::write_text $params $text
     set image [model::build $scratch]
-    set result [trim::procedure [list trim::run_model $image $params $scratch] [model::scaling] \
+    set result [trim::procedure [list trim::run_model $image $params $scratch] $scaling \
                     [file join $scratch codes.txt] model_part]
     set code [dict get $result code]
     list [expr {$code >= 18 && $code <= 20}] [expr {abs([lindex [dict get $result worst] 0]) < 1.0}]
