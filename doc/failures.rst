@@ -391,3 +391,41 @@ in the circuit or bench. Figures name the simulation that showed them.
    dip and overshoot by about 10 mV. Decoupling bias_p, bias_pc and bias_nc
    (1 pF, 0.48 pF, 0.48 pF) in a copy reached 44.15 dB nominal and made other
    ripple phases worse, so it was not kept. Not fixed yet.
+
+8. Model and trim
+=================
+
+8.1 Branch gain of the drawn core over temperature
+   The charge-balance deck on the extracted core (typical, no mismatch, run
+   by the model_error command, 2026-12-25) gave a dVBE-branch gain of
+   1.0059, 1.0027 and 0.9964 at -40, 27 and 85 C against 2 Cs dVBE of the
+   same deck's DC front end, while the VBE branch stayed at 0.9990 to 0.9994.
+   The mean of the two halves therefore read +0.92, +0.48 and -0.61 C from the
+   DC balance. A gain linear in temperature left 83 uV of the steps
+   unexplained, and with the scaling fitted on the DC sweep the model read
+   1.12 C off after trim at 80 C and 1.32 V. The model now takes a quadratic
+   term of that gain from the three runs, and the scaling is fitted on the
+   model at the typical corner, which brings the same case to 0.50 C. The
+   cause in the core is not found.
+
+8.2 Count residue with the swap
+   The swap inverts the loop at the half and negates the integrator states,
+   so the count carries [v1(N) - 2 v1(N/2)]/(c - a) in place of the
+   -v1(N)/(c - a) of a loop without it. On the model (model_error with the
+   unit-count branch charges, typical and slow_cold, six samples each) the
+   largest residue over -40 to 85 C and the three supplies was 0.22 to 0.31 C a
+   reading with the swap as built and 0.09 to 0.11 C with the swap held low,
+   and it took up to 0.21 C of the error after trim. That is above the
+   0.17 C budgeted for it. The circuit was not changed.
+
+8.3 Whole channel stopped in the channel_model bench
+   The channel deck run by channel_model on the command's cells stopped at
+   12.2 us with 'timestep too small' at npn xdut.xfe.xqa1 (typical, no
+   mismatch, 2026-12-25), the symptom of 4.5. The deck, options and time-step
+   grid are those of the channel bench.
+
+8.4 Trim steps not geometric to the last microvolt
+   A fit of ln(I(n)/I(16)) as a sum of one step for each trim bit leaves up to
+   0.23 mV of VBE (about 0.06 C) at some codes at every corner, because the
+   stages' ratios shift a little with the codes of the other stages. The
+   model keeps the per-bit form, and this residual is printed by model_error.

@@ -224,9 +224,6 @@ module giatherm_model (
         v1_sampled <= v1;
     end
 
-    // p2 begins: the selected branch moves its charge into int1, int2 integrates.
-    // The branch steps are those of the summing node at offset ota_offset with
-    // an OTA of finite gain, so int1 also leaks a little each cycle.
     // The branch charges of both swap states are evaluated again only when
     // temperature, supply or trim code move.
     real  charge_v [0:1];
@@ -235,6 +232,9 @@ module giatherm_model (
     logic [4:0] last_trim;
     bit   stale = 1'b1;
 
+    // p2 begins: the selected branch moves its charge into int1, int2 integrates.
+    // The branch steps are those of the summing node at offset ota_offset with
+    // an OTA of finite gain, so int1 also leaks a little each cycle.
     always @(negedge clk) begin
         real c_sel, feedback, leak, sign;
         int  s;
