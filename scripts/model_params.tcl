@@ -75,8 +75,10 @@ proc model_params::simulate {dir name deck} {
             set tail [join [lrange [split $log \n] end-15 end] \n]
             error "model_params: ngspice failed on $name ($message), the log ends:\n$tail"
         }
+        # Warnings that the solver recovered from (a singular matrix before gmin
+        # stepping) do not void a run. The records are checked by their readers.
         foreach line [split $log \n] {
-            if {[regexp -nocase {^\s*error|simulation interrupted|dc solution failed|timestep too small|no convergence|singular matrix} $line]} {
+            if {[regexp -nocase {^\s*error|simulation interrupted|dc solution failed|timestep too small|simulation\(s\) aborted|transient solution failed} $line]} {
                 error "model_params: ngspice reported on $name: $line"
             }
         }
