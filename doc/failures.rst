@@ -419,10 +419,20 @@ in the circuit or bench. Figures name the simulation that showed them.
    0.17 C budgeted for it. The circuit was not changed.
 
 8.3 Whole channel stopped in the channel_model bench
-   The channel deck run by channel_model on the command's cells stopped at
-   12.2 us with 'timestep too small' at npn xdut.xfe.xqa1 (typical, no
-   mismatch, 2026-12-25), the symptom of 4.5. The deck, options and time-step
-   grid are those of the channel bench.
+   The channel deck run by channel_model on the command's cells stopped with
+   'timestep too small' at npn xdut.xfe.xqa1 at the typical corner, without
+   mismatch: at 12.2 us before the drawn core's VBE-branch plates were moved
+   apart, and at 103.6 us after (2026-12-25, 22.5 CPU-minutes), short of the
+   108.4 us that its 256 counted cycles need. This is the symptom of 4.5. The
+   deck, options and time-step grid are those of the channel bench. From the
+   stopped record, the charge balance of the first integrator's steps was
+   0.479581 with swap low (120 steps) and 0.474636 with swap high (107
+   steps), against 0.478578 and 0.475796 from the model with the
+   charge-balance deck's steps at 27 C. The halves differ by 0.0010 and
+   0.0012, more than the 0.0008 of the project's row, while their means
+   agree within 8e-5, so the channel splits the halves further apart than the
+   13-cycle charge-balance deck does. These figures come from an incomplete
+   run and are not the row's.
 
 8.4 Trim steps not geometric to the last microvolt
    A fit of ln(I(n)/I(16)) as a sum of one step for each trim bit leaves up to
