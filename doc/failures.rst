@@ -424,7 +424,10 @@ in the circuit or bench. Figures name the simulation that showed them.
    mismatch: at 12.2 us before the drawn core's VBE-branch plates were moved
    apart, and at 103.6 us after (2026-12-25, 22.5 CPU-minutes), short of the
    108.4 us that its 256 counted cycles need. This is the symptom of 4.5. The
-   deck, options and time-step grid are those of the channel bench. From the
+   deck, options and time-step grid are those of the channel bench, and the
+   channel bench itself, run by `signoff sim signoff/giatherm.toml channel
+   --corner typical` on the same tree, stopped at the same 103.602 us at the
+   same device. From the
    stopped record, the charge balance of the first integrator's steps was
    0.479581 with swap low (120 steps) and 0.474636 with swap high (107
    steps), against 0.478578 and 0.475796 from the model with the
