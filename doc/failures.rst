@@ -442,3 +442,13 @@ in the circuit or bench. Figures name the simulation that showed them.
    0.23 mV of VBE (about 0.06 C) at some codes at every corner, because the
    stages' ratios shift a little with the codes of the other stages. The
    model keeps the per-bit form, and this residual is printed by model_error.
+
+8.5 Charge-balance deck stopped in some mismatch samples
+   Run by the model_error command at -40, 27 and 85 C and 1.2 V (signoff sim
+   model_error --samples 6, commit 6f4a1ac, 2026-12-25), the charge-balance
+   deck stopped in samples 1 and 5 at typical and sample 1 at fast_hot with
+   'timestep too small' at npn xfe.xqa1 at 85 C (0.9 and 3.3 us into the
+   transient), and in samples 1 and 5 at slow_cold when its operating point
+   failed at -40 C ('Transient op failed'). Those runs give no error figure.
+   The deck carries no time-step grid, which the whole-channel benches need
+   for the same device (4.5). Not fixed yet.
