@@ -452,3 +452,21 @@ in the circuit or bench. Figures name the simulation that showed them.
    failed at -40 C ('Transient op failed'). Those runs give no error figure.
    The deck carries no time-step grid, which the whole-channel benches need
    for the same device (4.5). Not fixed yet.
+
+8.6 Swap halves of the channel wider apart than the model's
+   channel_model at fast_hot and slow_cold (no mismatch, 27 C, 2026-12-25)
+   gave the charge balance of the first integrator's steps in each swap half
+   of the whole channel and of the model, whose branch steps come from the
+   13-cycle charge-balance deck at the same point.
+
+   =========  ==================  ==================  ==============
+   corner     channel low, high   model low, high     largest delta
+   =========  ==================  ==================  ==============
+   fast_hot   0.482372, 0.476473  0.480089, 0.479260  0.002787
+   slow_cold  0.476367, 0.472418  0.476355, 0.471925  0.000493
+   =========  ==================  ==================  ==============
+
+   At fast_hot the channel's halves lie 0.0059 apart against the deck's
+   0.0008, while the means of the halves agree within 2.5e-4 (about 0.16 C).
+   The deck's fixed bit pattern and its short run after the swap are the
+   likely difference. The per-half row is missed at fast_hot. Not fixed yet.
