@@ -491,6 +491,84 @@ in the circuit or bench. Figures name the simulation that showed them.
    (1 pF, 0.48 pF, 0.48 pF) in a copy reached 44.15 dB nominal and made other
    ripple phases worse, so it was not kept. Not fixed yet.
 
+8. Model and trim
+=================
+
+8.1 Branch gain of the drawn core over temperature
+   The charge-balance deck on the extracted core (typical, no mismatch, run
+   by the model_error command, 2026-12-25) gave a dVBE-branch gain of
+   1.0059, 1.0027 and 0.9964 at -40, 27 and 85 C against 2 Cs dVBE of the
+   same deck's DC front end, while the VBE branch stayed at 0.9990 to 0.9994.
+   The mean of the two halves therefore read +0.92, +0.48 and -0.61 C from the
+   DC balance. A gain linear in temperature left 83 uV of the steps
+   unexplained, and with the scaling fitted on the DC sweep the model read
+   1.12 C off after trim at 80 C and 1.32 V. The model now takes a quadratic
+   term of that gain from the three runs, and the scaling is fitted on the
+   model at the typical corner, which brings the same case to 0.50 C. The
+   cause in the core is not found.
+
+8.2 Count residue with the swap
+   The swap inverts the loop at the half and negates the integrator states,
+   so the count carries [v1(N) - 2 v1(N/2)]/(c - a) in place of the
+   -v1(N)/(c - a) of a loop without it. On the model (model_error with the
+   unit-count branch charges, typical and slow_cold, six samples each) the
+   largest residue over -40 to 85 C and the three supplies was 0.22 to 0.31 C a
+   reading with the swap as built and 0.09 to 0.11 C with the swap held low,
+   and it took up to 0.21 C of the error after trim. That is above the
+   0.17 C budgeted for it. The circuit was not changed.
+
+8.3 Whole channel stopped in the channel_model bench
+   The channel deck run by channel_model on the command's cells stopped with
+   'timestep too small' at npn xdut.xfe.xqa1 at the typical corner, without
+   mismatch: at 12.2 us before the drawn core's VBE-branch plates were moved
+   apart, and at 103.6 us after (2026-12-25, 22.5 CPU-minutes), short of the
+   108.4 us that its 256 counted cycles need. This is the symptom of 4.5. The
+   deck, options and time-step grid are those of the channel bench, and the
+   channel bench itself, run by `signoff sim signoff/giatherm.toml channel
+   --corner typical` on the same tree, stopped at the same 103.602 us at the
+   same device. From the
+   stopped record, the charge balance of the first integrator's steps was
+   0.479581 with swap low (120 steps) and 0.474636 with swap high (107
+   steps), against 0.478578 and 0.475796 from the model with the
+   charge-balance deck's steps at 27 C. The halves differ by 0.0010 and
+   0.0012, more than the 0.0008 of the project's row, while their means
+   agree within 8e-5, so the channel splits the halves further apart than the
+   13-cycle charge-balance deck does. These figures come from an incomplete
+   run and are not the row's.
+
+8.4 Trim steps not geometric to the last microvolt
+   A fit of ln(I(n)/I(16)) as a sum of one step for each trim bit leaves up to
+   0.23 mV of VBE (about 0.06 C) at some codes at every corner, because the
+   stages' ratios shift a little with the codes of the other stages. The
+   model keeps the per-bit form, and this residual is printed by model_error.
+
+8.5 Charge-balance deck stopped in some mismatch samples
+   Run by the model_error command at -40, 27 and 85 C and 1.2 V (signoff sim
+   model_error --samples 6, commit 6f4a1ac, 2026-12-25), the charge-balance
+   deck stopped in samples 1 and 5 at typical and sample 1 at fast_hot with
+   'timestep too small' at npn xfe.xqa1 at 85 C (0.9 and 3.3 us into the
+   transient), and in samples 1 and 5 at slow_cold when its operating point
+   failed at -40 C ('Transient op failed'). Those runs give no error figure.
+   The deck carries no time-step grid, which the whole-channel benches need
+   for the same device (4.5). Not fixed yet.
+
+8.6 Swap halves of the channel wider apart than the model's
+   channel_model at fast_hot and slow_cold (no mismatch, 27 C, 2026-12-25)
+   gave the charge balance of the first integrator's steps in each swap half
+   of the whole channel and of the model, whose branch steps come from the
+   13-cycle charge-balance deck at the same point.
+
+   =========  ==================  ==================  ==============
+   corner     channel low, high   model low, high     largest delta
+   =========  ==================  ==================  ==============
+   fast_hot   0.482372, 0.476473  0.480089, 0.479260  0.002787
+   slow_cold  0.476367, 0.472418  0.476355, 0.471925  0.000493
+   =========  ==================  ==================  ==============
+
+   At fast_hot the channel's halves lie 0.0059 apart against the deck's
+   0.0008, while the means of the halves agree within 2.5e-4 (about 0.16 C).
+   The deck's fixed bit pattern and its short run after the swap are the
+   likely difference. The per-half row is missed at fast_hot. Not fixed yet.
 9. Run time
 ===========
 
