@@ -121,28 +121,38 @@ spacing violation on the drawn core in the same run.
 
 ## 4. Use
 
-The project needs ngspice, Magic, KLayout with its Python module, Tcl
-(tclsh with tcltest), make, the IHP SG13G2 kit under PDK_ROOT, and
-`signoff`, the sign-off command installed on the design machines. Only a run
+The project needs ngspice, Icarus Verilog 13 (iverilog and vvp, for the
+model), Magic, KLayout with its Python module, Tcl (tclsh with tcltest),
+make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command
+installed on the design machines. Only a run
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
 From a fresh clone:
 
-    make layout       # draws the first-integrator core into build/layout/
-    make channel      # the whole channel at the typical corner: prints its mean and reading
+    make channel      # the whole channel at the typical corner
     make test         # the project's own tests
-    make rules        # the project's LU.b and wide-metal spacing count on the drawn core
 
-The drawn leaves are simulated from their extraction, so `make layout` comes
-before any bench. Other targets: `make sim BENCH=ota_ac CORNER=slow_cold` runs
-one bench at one corner, `make signoff` runs the models configuration, `make
-scaling` refits the temperature scaling, `make clock` rewrites the benches'
-clock and time-step grid, `make generated` checks that every generated file
-matches its generator, `make layout-png` redraws the picture of the core, and
-`make crossings` runs the block benches at the corner crossings (outside CI,
-results in doc/crossings.rst). CI runs .ci/run, which signs off both
-configurations in signoff/.
+`make channel` draws the first-integrator core first when build/layout/ is
+missing or older than its sources (about 15 s), since the drawn leaves are
+simulated from their extraction. The channel then runs 271 clock cycles on
+one thread in about 15 minutes and prints its figures: the count of ones,
+the bitstream mean of each swap half, the reading with the fixed scaling,
+its error against the simulated temperature, the supply current and the
+peak integrator swings, followed by the rows they answer. `make test` runs
+the project's tcltest files in a few seconds.
+
+Other targets: `make sim BENCH=ota_ac CORNER=slow_cold` runs one bench at one
+corner, `make model-error CORNER=typical SAMPLES=6` the temperature error on
+the model, `make channel-model` the whole channel against the model, `make
+signoff` the models configuration, `make layout` the drawn core alone, `make
+rules` the project's LU.b and wide-metal spacing count on it, `make scaling`
+refits the temperature scaling on the model, `make clock` rewrites the
+benches' clock and time-step grid, `make generated` checks that every
+generated file matches its generator, `make layout-png` redraws the picture
+of the core, and `make crossings` runs the block benches at the corner
+crossings (outside CI, results in doc/crossings.rst). CI runs .ci/run, which
+signs off both configurations in signoff/ and prints the CPU minutes it used.
 
 ## 5. Open items
 
@@ -157,7 +167,8 @@ prints that list.
 | cells/ | one SPICE subcircuit per block, and the level netlists int1_core, int2 and giatherm |
 | benches/ | ngspice testbenches; benches/post/ holds the Tcl scripts that turn their records into figures, benches/crossings/ the crossing corners |
 | layout/ | the Magic script that draws the first-integrator core, the extraction of its wiring between leaves for int1_loop, the project's rule script and the picture script |
-| model/ | the fitted temperature scaling (generated) |
+| model/ | the real-number SystemVerilog model of the front end and modulator, its notes, and the temperature scaling fitted on it (generated) |
+| trim/ | the one-point trim procedure and the model's runner |
 | scripts/ | generators of regular netlists, stimuli and the scaling fit |
 | signoff/ | the two sign-off configurations (models, and the drawn core), the locked limits and the pending list |
 | tests/ | the project's own tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
