@@ -616,10 +616,15 @@ in the circuit or bench. Figures name the simulation that showed them.
 
    Every finished run at a corner gave the same bitstream (typical: mean
    0.480469, 29.65 C; slow_cold: 0.378906, -36.19 C; fast_hot: 0.566406,
-   85.37 C, on the layout of that day). The two stops fell within half a
+   85.37 C, on the core as drawn before section 5.10's change). The two
+   stops fell within half a
    nanosecond of a clk edge, where the phase generator's first gates switch,
    and not only in the comparator's regeneration. The benches now use trap
    with the last grid: 0.2 ns over the first 2 ns after every clk edge and
    0.5 ns over the rest of the 14 ns after each rising edge
    (benches/clock.inc). A whole-channel run takes about 14.5 CPU-minutes,
-   against 27 before.
+   against 27 before. On the core with section 5.10's change the channel
+   bench with this grid finished at the three corners (`signoff sim -j 3
+   signoff/giatherm.toml channel --corner typical,slow_cold,fast_hot
+   --samples 0`, 2026-12-25): mean 0.476563 (26.77 C) at typical, 0.371094
+   (-42.42 C) at slow_cold and 0.566406 (85.72 C) at fast_hot.
