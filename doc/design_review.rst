@@ -211,6 +211,21 @@ failing case, its fix and the test or run that covers it now.
        (0.00130, of which 0.00047 with schematic leaves), so the row
        stands in signoff/pending. The model takes each branch's charge
        from the same deck.
+   * - T3
+     - The swap inverts the loop at the half, which negates the integrator
+       states, so the count's residue becomes [v1(N) - 2 v1(N/2)]/(c - a),
+       up to three spans where a loop without the swap has one.
+     - medium
+     - Shown on the model with the swap as built (doc/failures.rst 8.2,
+       model notes section 5): the largest residue of a reading over -40 to
+       85 C and the three supplies is 0.21 to 0.28 C, against 0.09 to
+       0.11 C with swap held low, and the residue takes at most 0.16 C of
+       the error after trim, below the 0.2 C at which the swap would have
+       to keep the first integrator's state sign. The swap is not changed.
+     - model_error prints the residue's share of the error after trim
+       (residue_share_c) and the largest residue with the swap as built and
+       with it held low (residue_largest_c, residue_largest_no_swap_c) at
+       every corner and sample.
    * - T5
      - The start-up bench held rst until 12.19 us, so its 12.8 to 13.2 us
        was its own release plus a cycle, and each common mode was judged
