@@ -219,9 +219,13 @@ failing case, its fix and the test or run that covers it now.
      - Shown on the model with the swap as built (doc/failures.rst 8.2,
        model notes section 5): the largest residue of a reading over -40 to
        85 C and the three supplies is 0.21 to 0.28 C, against 0.09 to
-       0.11 C with swap held low, and the residue takes at most 0.16 C of
-       the error after trim, below the 0.2 C at which the swap would have
-       to keep the first integrator's state sign. The swap is not changed.
+       0.11 C with swap held low. The residue took up to 0.16 C of the error
+       after trim in the mismatch samples and 0.22 C at typical without
+       mismatch (`signoff sim signoff/giatherm.toml model_error --corner
+       typical --samples 0`, 2026-12-25), above the 0.2 C at which the swap
+       must keep the first integrator's state sign (the first OTA chopped
+       with swq, the npn swap kept). That change is not made yet and stands
+       in signoff/pending.
      - model_error prints the residue's share of the error after trim
        (residue_share_c) and the largest residue with the swap as built and
        with it held low (residue_largest_c, residue_largest_no_swap_c) at
