@@ -7,8 +7,8 @@ giatherm charge_balance: first-integrator steps under a fixed bitstream, both sw
 
 * A 0.2 ns grid over the 2 ns after each clk edge keeps gear from stepping
 * across an edge, where mismatch samples stopped with 'timestep too small'.
-* With it, reltol 1e-2 and a 10 ns maximum step read mu within 1e-6 of
-* reltol 1e-4 at typical, in fewer iterations than the 2 ns step without it.
+* The 2 ns maximum step must stay: with 10 ns, steps grew across the phase
+* generator's edges a few ns after the grid and two samples stopped there.
 .options method=gear reltol=1e-2 klu
 
 .include cells/int1_core.spice
@@ -100,7 +100,7 @@ baid2  0     xi2.cmfb  i = {time > 0 ? 0 : 1e-6 * ((v(v2p) + v(v2n)) / 2 + v(xi2
 
 .control
 save v(vdd) v(clk) v(bs) v(swq) v(v1p) v(v1n) v(vbe_l) v(vbe_h)
-tran 10n 5.51u
+tran 2n 5.51u
 rusage all
 
 *--- one row a clk falling edge -------------------------------------------------
