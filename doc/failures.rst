@@ -546,11 +546,67 @@ in the circuit or bench. Figures name the simulation that showed them.
    Run by the model_error command at -40, 27 and 85 C and 1.2 V (signoff sim
    model_error --samples 6, commit 6f4a1ac, 2026-12-25), the charge-balance
    deck stopped in samples 1 and 5 at typical and sample 1 at fast_hot with
-   'timestep too small' at npn xfe.xqa1 at 85 C (0.9 and 3.3 us into the
-   transient), and in samples 1 and 5 at slow_cold when its operating point
-   failed at -40 C ('Transient op failed'). Those runs give no error figure.
-   The deck carries no time-step grid, which the whole-channel benches need
-   for the same device (4.5). Not fixed yet.
+   'timestep too small' at npn xfe.xqa1 at 85 C, 0.9 and 3.3 us into the
+   transient, which are both clk rising edges. In samples 1 and 5 at
+   slow_cold its operating point failed at -40 C ('Transient op failed').
+   Those runs gave no error figure.
+
+   The stops did not return on the present tree. The command's own decks
+   for typical samples 1 and 2 ran through (signoff sim model_error --corner
+   typical --samples 6, stopped after those two samples), and so did the
+   five failing cases when their decks were written by the same procedure
+   from the command's netlist and a header with the sample's seed, both with
+   the deck of 6f4a1ac and with the present 14-cycle deck. The VBE-branch
+   plates of the drawn core have moved since. As in 4.5, such a stop moves
+   or vanishes with any small change, and the cause is not proven. The
+   likely one is that of the whole channel: a step across the edges of clk,
+   p1, p2 and their delayed copies, where the kit's MOS model has no Newton
+   limiting.
+
+   Breakpoint grids after the clk edges were tried. Each variant was run
+   once at typical without mismatch, 27 C and 1.2 V (decks written by the
+   model_error command's procedure on its netlist, ngspice on one thread,
+   2026-12-25). CPU times were taken beside six to eight other runs on eight
+   cores, so the iteration counts are the better measure of cost.
+
+   ===================================  ==========  ======  =====  ========  ========
+   method, grid, maximum step           iterations  points  CPU s  mu        offset
+   ===================================  ==========  ======  =====  ========  ========
+   gear 1e-4, none, 2 ns (reference)    44521       13080   110.6  0.476750  0
+   gear 1e-2, none, 2 ns (deck)         9912        3213    25.3   0.476812  +6.2e-5
+   gear 1e-2, channel grid, 2 ns        16108       5566    37.4   0.476742  -8e-6
+   trap 1e-2, channel grid, 2 ns        16910       5436    43.3   0.476736  -1.4e-5
+   gear 1e-2, channel grid, 5 ns        13254       4104    39.4   0.476746  -4e-6
+   gear 1e-2, both-edge grid, 10 ns     16543       5096    48.1   0.476766  +1.6e-5
+   gear 1e-2, 0.2 ns grid, 2 ns         12586       4280    37.2   0.476736  -1.4e-5
+   gear 1e-2, 0.2 ns grid, 5 ns         9685        2792    31.3   0.476743  -7e-6
+   gear 1e-2, 0.2 ns grid, 10 ns        8645        2310    29.4   0.476750  0
+   ===================================  ==========  ======  =====  ========  ========
+
+   The channel grid is that of benches/clock.inc (0.2 ns over 2 ns after
+   both edges and 0.5 ns up to 14 ns after the rising edge). The both-edge
+   grid adds the 0.5 ns steps after the falling edge too, and the 0.2 ns
+   grid is the first part alone. Every grid removes most of the offset that
+   reltol 1e-2 leaves, because the error is made in the steps across the
+   edges. The deck's swap halves read 0.478234 and 0.475390 against 0.479135
+   and 0.474366 of the reference, and 0.479121 and 0.474351 with the 0.2 ns
+   grid at 2 ns. Trap took more iterations than gear on the same grid.
+
+   The short grids made the deck less robust in the model's conditions
+   (samples 1 to 6, -40, 27 and 85 C, 1.2 V). With the 0.2 ns grid at 10 ns,
+   37 of 54 cases were run and two stopped (typical sample 6 at 27 C and
+   slow_cold sample 1 at 85 C, at 0.707 and 4.709 us). At 2 ns, 18 cases
+   were run and typical sample 4 at 85 C stopped at 1.904 us. Each stop was
+   4 to 9 ns after a clk falling edge, past the grid, at npn xfe.xqa1
+   ('timestep too small'). The deck without a grid and the both-edge grid
+   at 10 ns ran through all three cases, and the both-edge grid also ran
+   through the five cases that stopped on 6f4a1ac. The both-edge grid takes
+   1.67 times the deck's iterations (about 42 CPU-seconds a run, scaled from
+   the deck's 25),
+   beyond the model command's budget, and no variant was run over all 54
+   cases. The deck is therefore unchanged. A nodeset from a DC run of the
+   front end was not tried for the operating point at -40 C, because no
+   present sample fails there. Not fixed yet.
 
 8.6 Swap halves of the channel wider apart than the model's
    channel_model at fast_hot and slow_cold (no mismatch, 27 C, 2026-12-25)
