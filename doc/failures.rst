@@ -602,9 +602,8 @@ in the circuit or bench. Figures name the simulation that showed them.
    at 10 ns ran through all three cases, and the both-edge grid also ran
    through the five cases that stopped on 6f4a1ac. The both-edge grid takes
    1.67 times the deck's iterations (about 42 CPU-seconds a run, scaled from
-   the deck's 25),
-   beyond the model command's budget, and no variant was run over all 54
-   cases. The deck is therefore unchanged. A nodeset from a DC run of the
+   the deck's 25), beyond the model command's budget, and no variant was run
+   over all 54 cases. The deck is therefore unchanged. A nodeset from a DC run of the
    front end was not tried for the operating point at -40 C, because no
    present sample fails there. Not fixed yet.
 
