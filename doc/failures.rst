@@ -603,7 +603,10 @@ in the circuit or bench. Figures name the simulation that showed them.
    through the five cases that stopped on 6f4a1ac. The both-edge grid takes
    1.67 times the deck's iterations (about 42 CPU-seconds a run, scaled from
    the deck's 25), beyond the model command's budget, and no variant was run
-   over all 54 cases. The deck is therefore unchanged. A nodeset from a DC run of the
+   over all 54 cases. The deck without a grid ran through in each of the 29
+   cases run with it on the present tree (every sample at typical 85 C and
+   at fast_hot 85 C and slow_cold -40 C, and the cases above). The deck is
+   therefore unchanged. A nodeset from a DC run of the
    front end was not tried for the operating point at -40 C, because no
    present sample fails there. Not fixed yet.
 
