@@ -211,6 +211,21 @@ failing case, its fix and the test or run that covers it now.
        (0.00130, of which 0.00047 with schematic leaves), so the row
        stands in signoff/pending. The model takes each branch's charge
        from the same deck.
+   * - T2
+     - At trim code 0 and 85 C the front end is still settling when the
+       switches open (vbe_l about 6.5 pF behind 14.5 kohm, vbe_h 48 pF
+       behind 2 kohm, about 100 ns each against 195 ns), an estimated
+       -0.27 mV on the sampled ΔVBE, which the swap keeps and a trim at
+       code 16 does not see.
+     - medium
+     - Not fixed yet. The charge_balance bench read 0.00185 at code 0 and
+       85 C on an earlier core (doc/failures.rst 5.12), and vbe_l's
+       recovery from the VBE plates' sampling charge also sets the
+       charge-ratio row's floor at slow_cold. Less source resistance or less
+       decoupling on vbe_l and vbe_h must come with the ripple fix of T4
+       and T6, since the two pull in opposite directions.
+     - signoff/pending (front_end_settling); the charge_balance deck runs at
+       any trim code and temperature for it.
    * - T3
      - The swap inverts the loop at the half, which negates the integrator
        states, so the count's residue becomes [v1(N) - 2 v1(N/2)]/(c - a),
@@ -242,3 +257,22 @@ failing case, its fix and the test or run that covers it now.
        end's DC operating point from a second analysis of the same deck
        (2 mV), and the output common modes against vcm_out (20 mV).
      - The startup row with the bench as fixed (doc/failures.rst 4.7).
+   * - T4
+     - The ripple figure depends on the bench's iref source (an ideal sink
+       with 10 Mohm and 1 pF); the bias block's mirror gate has no
+       capacitance to vdd, so a supply step moves every mirror's current
+       until the iref node recovers.
+     - medium
+     - Not fixed yet: gate decoupling of the PMOS mirrors to vdd, and the
+       iref line at 1, 5 and 10 pF outside CI.
+     - signoff/pending (iref_line, ripple_every_phase).
+   * - T6
+     - The ripple bench put the ripple's edges only 0, 5 and 20 ns before a
+       clk falling edge. The specification's own stimulus phased with its
+       edges 60 ns before a clk falling edge gave 43.83 dB at slow_cold
+       sample 3, against 45.
+     - high
+     - Not fixed yet. The bench that covers every 20 ns of the cycle lands
+       with the circuit fix of the slow supply path, never in place of it.
+     - signoff/pending (ripple_every_phase); the ripple row as it stands
+       runs at every corner and mismatch sample.
