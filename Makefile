@@ -103,5 +103,30 @@ $(CROSSING_RUNS): crossing-%:
 	    echo "--- $* $$corner"; grep -E '^($*|row) ' $$log || tail -n 5 $$log; \
 	done; exit $$status
 
+#--- iref line -----------------------------------------------------------------
+# Outside CI. The ripple bench at its worst phase (IREF_PHASE, ns before a clk
+# falling edge), corner and mismatch samples 1 to IREF_SAMPLES, with the iref
+# line's capacitance to vss at 1, 5 and 10 pF (doc/failures.rst 7.6). The
+# defaults are the worst of the CI figures: fast_hot sample 2, in the segment
+# whose edges land 0 ns before a clk falling edge. The deck is
+# benches/ripple.sp with that one segment of ripple and cref = {cline}.
+IREF_PHASE   ?= 0
+IREF_CORNER  ?= fast_hot
+IREF_SAMPLES ?= 2
+IREF_LINE    ?= 1e-12,5e-12,10e-12
+.PHONY: iref-line
+
+iref-line: $(LAYOUT)
+	mkdir -p build/iref_line
+	tclsh scripts/gen_ripple.tcl $(IREF_PHASE) > build/iref_line/ripple_stimulus.inc
+	stop=$$(sed -n 's/^\* The bench.s transient ends at \(.*\) us\.$$/\1/p' build/iref_line/ripple_stimulus.inc); \
+	sed -e 's|^cref .*|cref   iref  0     {cline}|' \
+	    -e 's|benches/ripple_stimulus.inc|build/iref_line/ripple_stimulus.inc|' \
+	    -e "s|^tran 20n [0-9.]*u uic|tran 20n $${stop}u uic|" benches/ripple.sp > build/iref_line/ripple_line.sp
+	grep -q '^cref   iref  0     {cline}' build/iref_line/ripple_line.sp
+	grep -q 'build/iref_line/ripple_stimulus.inc' build/iref_line/ripple_line.sp
+	signoff sim benches/iref_line/iref_line.toml ripple_line --corner $(IREF_CORNER) \
+	    --samples $(IREF_SAMPLES) --at cline=$(IREF_LINE)
+
 clean:
 	rm -rf build

@@ -1,41 +1,65 @@
-giatherm ripple: 50 mV, 1 MHz square supply ripple through 10 ohm
+giatherm ripple: 50 mV, 1 MHz square supply ripple through 10 ohm at every phase
 *-------------------------------------------------------------------------------
 * ripple.sp  input-referred per-sample integrator error under supply ripple
 *-------------------------------------------------------------------------------
-* One transient: power-up from a discharged state (uic), reset, a fixed
-* bitstream from cycle 5, a clean reference from 3.2 us, then six 2 us
-* segments of ripple whose edges land x ns before the clk falling edge (so
-* about x + 1.5 ns before p1 and p2 fall) for x = 0, 5 and 20 ns, in each
-* direction. Stimulus: benches/ripple_stimulus.inc, written by
+* One transient: power-up from a discharged state (uic), clk held high until
+* its first fall at 1.4 us, reset until 2 us, a clean reference in the 2 us
+* before the ripple starts at 8.2 us, then five 2 us segments of a continuous
+* 1 MHz square wave whose edges land 0, 20, 40, 60 and 80 ns before a clk
+* falling edge, which between them put an edge at every 20 ns of the clock
+* cycle. Stimulus: benches/ripple_stimulus.inc, written by
 * scripts/gen_ripple.tcl. Figures: benches/post/ripple.tcl.
-
-* KLU: the default sparse solver stops whole-channel transients with
-* 'timestep too small' at clk edges.
-.options klu
+*
+* Cost (doc/failures.rst 7.5): the bench has no comparator, so its clock has
+* no time-step grid after the rising edge, only a short one after each
+* falling edge and one through the supply ramp, and it runs gear at reltol
+* 1e-3 as the channel bench does (this line comes after the configuration's
+* reltol 1e-4 and wins). KLU: the default sparse solver stops whole-channel
+* transients with 'timestep too small' at clk edges.
+.options method=gear reltol=1e-3 klu
 
 .include cells/int1_core.spice
 .include cells/int2.spice
 
 *--- supply through 10 ohm with the ripple in series --------------------------------
+* The reference current comes from an ideal sink behind the worst capacitance
+* of an on-die reference line, 2 pF (doc/failures.rst 7.6).
 vsup   vsrc  0     pwl(0 0 1u {vdd})
 rsup   vrs   vdd   10
 iref   iref  0     pwl(0 0 1u 5u)
 rref   iref  0     10meg
-cref   iref  0     1p
+cref   iref  0     2p
 
-*--- clock, reset, fixed bitstream ---------------------------------------------------
-* The clock and the time-step grid (benches/clock.inc): a PWL clock that keeps
-* every edge's breakpoints, and a breakpoint every 0.2 ns over the 14 ns after
-* each rising clk edge, so that no step crosses the comparator's regeneration
-* or reset whole (doc/failures.rst 4.5).
-.include benches/clock.inc
+*--- clock, reset, ripple ----------------------------------------------------------
+.include benches/ripple_stimulus.inc
 rclk   clks  clk   100
 vrst   rsts  0     pwl(0 {vdd} 2000n {vdd} 2001n 0)
 rrst   rsts  rst   1k
-.include benches/ripple_stimulus.inc
+rswap  0     swap  1k
+
+*--- bitstream -----------------------------------------------------------------------
+* An ideal first-order loop in place of the comparator keeps v1 within one
+* step of zero at every corner, where a fixed pattern whose density is not
+* the corner's own walks v1 off by up to 14 mV a cycle and the clean
+* increments with it (doc/failures.rst 7.5). 2 to 4 ns after each clk rise,
+* when the integrating phase has ended, v1d is held, and bs = 1 (the VBE
+* branch, a negative step) follows for the next p2 when v1d > 0. Two ideal
+* switches with 0.1 mV of hysteresis make bs and bs_b, so both are always at a
+* rail; bs starts at 0. A tanh of the held v1d left bs halfway while reset held
+* v1d at zero, and runs then stopped with 'timestep too small' at p2 rising.
+ev1d   v1dn  0     v1p   v1n   1
+vtrk   trk   0     pwl(0 0 400n 0 402n 0 402.1n 1 404n 1 404.1n 0 800n 0) r=400n
+strk   v1dn  hold  trk   0     swtrk
+.model swtrk sw vt=0.5 ron=100 roff=1e15
+chold  hold  0     10f
+vbsh   bsh   0     {vdd}
+sbs    bss   bsh   hold  0     swbit OFF
+sbsb   bsbs  bsh   0     hold  swbit ON
+.model swbit sw vt=0 vh=0.1m ron=10 roff=1e12
+rbs0   bss   0     1meg
+rbsb0  bsbs  0     1meg
 rbs    bss   bs    1k
 rbsb   bsbs  bs_b  1k
-rswap  0     swap  1k
 
 *--- front end, references, integrators ---------------------------------------------------
 xbias  iref ib1 ib2 vdd 0 bias
@@ -57,7 +81,10 @@ rt0    0     t0    1k
 
 .control
 save v(clk) v(bs) v(v1p) v(v1n) v(vrs) v(vsrc)
-tran 20n 14.6u uic
+* the end that benches/ripple_stimulus.inc states
+tran 20n 18.2u uic
+* time points accepted and rejected, Newton iterations and CPU time in the log
+rusage all
 let clk    = v(clk)
 let bs     = v(bs)
 let v1d    = v(v1p) - v(v1n)

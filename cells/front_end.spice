@@ -151,27 +151,33 @@ xpah1   vbe_h    swap_b   npn_a    vbe_h    sg13_lv_pmos w=8u     l=0.13u ad=2.7
 xpah2   vbe_h    swap_b   npn_a    vbe_h    sg13_lv_pmos w=8u     l=0.13u ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 
 *--- decoupling -----------------------------------------------------------------
-* MIM, 6 pF on vbe_l and 48 pF on vbe_h. The 8x node gets eight times the
-* capacitance because it has eight times the mirror coupling to vdd and eight
-* times the npn transconductance. MOS gate capacitors were used first; the
-* kit's MOS model puts their gate charge behind RINT/(W L), about 3 mohm for
-* the 48 pF bank, and with them gear stopped the whole channel at every
-* corner.
-xclm1   vbe_l    vss      cap_cmim w=63u l=63u
+* MIM, 0.75 pF on vbe_l and 12 pF on vbe_h. The first integrator's input
+* plates kick vbe_l by up to 50 mV at the start of each phase (Cv charged
+* from vss, Cs from vbe_h), and the node must come back within 0.05 mV before
+* the phase ends, 195 ns later. At trim code 0 and 85 C vbe_l sits behind
+* about 17 kohm (the npn's 1/gm and the sense switch); with 0.75 pF beside the
+* integrator's plates, switches and wiring (about 0.9 pF) its time constant is
+* about 29 ns, six or more time constants a phase. With 6 pF (96 ns) the
+* sampled dVBE stood 0.6 to 1.6 mV off its DC value at code 0 (doc/failures.rst
+* 7.4). vbe_h has eight times the npn transconductance and keeps about eight
+* times the total capacitance (12 pF and its own loads), so both nodes recover
+* from a common disturbance with the same time constant and dVBE stays clear
+* of it. MOS gate capacitors were used first; the kit's MOS model puts their
+* gate charge behind RINT/(W L), about 3 mohm for a 48 pF bank, and with them
+* gear stopped the whole channel at every corner.
+xclm1   vbe_l    vss      cap_cmim w=22.3u l=22.3u
 xchm1   vbe_h    vss      cap_cmim w=63u l=63u
 xchm2   vbe_h    vss      cap_cmim w=63u l=63u
-xchm3   vbe_h    vss      cap_cmim w=63u l=63u
-xchm4   vbe_h    vss      cap_cmim w=63u l=63u
-xchm5   vbe_h    vss      cap_cmim w=63u l=63u
-xchm6   vbe_h    vss      cap_cmim w=63u l=63u
-xchm7   vbe_h    vss      cap_cmim w=63u l=63u
-xchm8   vbe_h    vss      cap_cmim w=63u l=63u
 
 * vdd coupling balance on vbe_h
-* The first integrator's input switches couple about 2.5 fC from a 50 mV supply
-* step into vbe_l and vbe_h alike, which moves vbe_l eight times as far. 280 fF
-* from vdd restores the 1:8 coupling ratio, so the step stays common mode.
-xcbh    vbe_h    vdd      cap_cmim w=13.7u l=13.7u
+* A supply step reaches vbe_l and vbe_h through the first integrator's input
+* switches and the mirror outputs. For the step to stay common mode, vbe_h must
+* take eight times the charge of vbe_l, as it has eight times the capacitance.
+* 513 fF from vdd do that: for a 50 mV step at slow_cold the two nodes moved
+* by 1.18 and 1.32 mV with the integrator in p1 and by 2.73 and 2.51 mV in p2,
+* against 1.15 and 0.94 mV with the 280 fF that balanced the 6 pF and 48 pF
+* (doc/failures.rst 7.4).
+xcbh    vbe_h    vdd      cap_cmim w=18.5u l=18.5u
 
 *--- wire ------------------------------------------------------------------------
 cw0     gate1    vss      2f

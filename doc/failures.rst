@@ -391,3 +391,245 @@ in the circuit or bench. Figures name the simulation that showed them.
    dip and overshoot by about 10 mV. Decoupling bias_p, bias_pc and bias_nc
    (1 pF, 0.48 pF, 0.48 pF) in a copy reached 44.15 dB nominal and made other
    ripple phases worse, so it was not kept. Not fixed yet.
+
+7.3 Supply steps through the bias mirror gate
+   With the specification's stimulus, a continuous 1 MHz square wave whose
+   edges land 60 ns before a clk falling edge, the review run gave 43.83 dB at
+   slow_cold sample 3. Copies of that run deck (slow_cold sample 3, reltol
+   1e-4, eleven cycles of ripple from 7.34 us, the old post script's sample
+   150 ns after each clk rise) with one path at a time on a clean supply:
+
+   ========================================  ==========================================
+   copy                                      worst increment error
+   ========================================  ==========================================
+   as drawn                                  166 uV (49.6 dB)
+   bias block on a clean supply              104 uV
+   the iref line's 1 pF to vdd, not vss      148 uV
+   front end on a clean supply               289 uV (its 280 fF balance then moves
+                                             vbe_h alone)
+   first-integrator core on a clean supply   145 uV
+   vcm_gen on a clean supply                 171 uV
+   int2 and phase generator on a clean       147 uV
+   supply
+   ========================================  ==========================================
+
+   A twin run without ripple split each increment's error into the front
+   end's part (dVBE and VBE where p1 and p2 fall) and the rest. Two things
+   carried it. First, the cycles whose sample came 10 ns after a ripple edge
+   erred by 100 to 155 uV outside the front end, and the next increment gave
+   it back: v1d jumped 282 uV 2 ns after a step and 128 uV 10 ns after it, and
+   was back within 5 uV after 40 ns, with no change to the charge on Cint.
+   That is the measurement, not the integrator (7.5). Second, the front end's
+   part reached 215 uV of dVBE, and it followed the iref node. The line's
+   capacitance to vss held iref while vdd stepped: for a 50 mV step the
+   gate-source voltage of the bias mirrors moved by 17 mV 20 ns after the
+   step and was back within 1 mV after 120 ns. The OTA bias node ib1 moved by
+   8 mV, the front end's copy (xs0) carried the step into the trim chain
+   (gate1 up 4.5 mV), and the master gate's gate-source voltage then drifted by
+   up to 0.8 mV over 400 ns, which moved both VBEs by about 0.3 mV. With the
+   line's 1 pF tied to vdd instead, the front end's part fell below 40 uV.
+
+   Fix. 10 pF of MIM from iref to vdd in the bias block hold the mirrors'
+   gate to vdd, so a step leaves Cline / (Cline + 10.5 pF) of itself on their
+   gate-source voltage. In the same copy the front end's part fell to 33 uV and
+   the worst error against the twin to 42 uV (sampled 130 ns after the clk
+   rise). Three attempts were recorded on the way to the circuit now drawn:
+
+   ========================================  ==========================================
+   attempt (slow_cold sample 3)              result
+   ========================================  ==========================================
+   1. 10 pF from iref to vdd                 the front end's part below 33 uV at the
+                                             60 ns phase; kept
+   2. and 0.75 pF / 12 pF on vbe_l / vbe_h   an edge 20 ns before p2 falls gave
+      for the settling of 7.4                -207 uV: the step moved vbe_l by 2.5 mV
+                                             and vbe_h by 1.6 mV, 0.36 mV of dVBE
+                                             left where p2 falls
+   3. and 513 fF in place of 280 fF from     62.5 uV (58.06 dB) over every phase of
+      vdd to vbe_h                           the new bench; kept
+   ========================================  ==========================================
+
+   Not kept: 30 pF from iref to vdd (the bias came up only at 5 us and the
+   front end at 8 us, inside the clean reference), and the mirror gates behind
+   2 Mohm with 2 pF to vdd (4 us: the gates had not reached iref by the
+   reference). The 10 pF cost start-up time: the sink must pull them down by
+   one gate-source voltage (6 pC) before the mirrors conduct, about 1.2 us at
+   5 uA. The start-up bench still settles at 12.8 to 13.2 us (unchanged), and
+   the mirror headroom stays at 136.8 mV (a capacitor changes no DC point).
+
+7.4 The front end's settling at the sampling instant
+   The first integrator's plates draw charge from vbe_l and vbe_h at the start
+   of every phase: Cv comes from vss to vbe_l, and Cs from vbe_h to vbe_l and
+   from vbe_l to vbe_h. With 6 pF on vbe_l behind about 17 kohm at trim code 0
+   and 85 C (the npn's 1/gm and the sense switch), and 48 pF on vbe_h, each
+   node took about 100 ns to come back against 195 ns of phase, and the kicks
+   of successive phases added up. The value that counts is the one at which
+   the OTA-side plate opens, as p1 or p2 falls: after that the top plate
+   floats and the charge on Cs no longer follows the input plate. Measured 1
+   ns before p1 and p2 fall (the falling edges themselves then kick vbe_l
+   through the opening switches, which moves nothing stored), against the DC
+   operating point of bias and front end alone, in copies of the ripple bench
+   without ripple (the first integrator's extracted core as the load, as in
+   the channel), typical corner, 10 us runs, dVBE minus its DC value in mV
+   before p1 / before p2 falls:
+
+   ==========================  =================  =================  ==================
+   trim code, temperature      before (6 pF /     now (0.75 pF /     now, at p1d / p2d
+                               48 pF)             12 pF)             falling
+   ==========================  =================  =================  ==================
+   0, -40 C                    +1.38 / +1.55      +0.005 / +0.016    +0.61 / +0.55
+   0, 85 C                     +0.58 / +0.72      +0.044 / +0.042    +0.36 / +0.53
+   31, -40 C                   +0.049 / +0.066    +0.006 / +0.003    +0.49 / +0.53
+   31, 85 C                    +0.076 / +0.080    +0.014 / +0.008    +0.28 / +0.48
+   ==========================  =================  =================  ==================
+
+   The integrator confirms the instant: between the two circuits its clean
+   bit-0 increment (about 1.02 dVBE) changed by -1.50, -0.60, -0.08 and -0.08
+   mV in the four rows, against -1.48, -0.62, -0.05 and -0.07 mV predicted from
+   the values before p1 and p2 fall, and -0.97, -0.29, +0.34 and +0.21 mV from
+   those at p1d and p2d falling. The error was positive, not the -0.27 mV
+   estimated from settling alone: the kicks did not die out within a phase,
+   so vbe_l sat low at every sample (VBE 1.5 mV low at code 0 and -40 C) and
+   dVBE high. It grew as the trim code fell and changed with temperature, so
+   the swap kept it and a trim at code 16 did not see it. The whole channel at
+   the typical corner read 5.19 C off before (CI run of 2026-12-25) and 2.41 C
+   off now (signoff sim of the channel on this branch; slow_cold 1.28 and
+   1.25 C, fast_hot 0.37 and 0.37 C).
+
+   Fix. 0.75 pF on vbe_l and 12 pF on vbe_h shorten both time constants to
+   about 29 ns at code 0 and 85 C and keep their ratio. Smaller capacitors take
+   a larger supply step from the input switches (2.7 mV on vbe_l for 50 mV in
+   p2), so the balance capacitor from vdd to vbe_h grew from 280 fF to 513 fF
+   (7.3). The VBE branch's own error (VBE minus its DC value before p1 and p2
+   fall) is now -0.01 to -0.06 mV, against -0.06 to -1.6 mV before. 1.5 pF on
+   vbe_l left +0.06 to +0.15 mV.
+
+7.5 The ripple bench at every phase, and its cost
+   The bench now runs the specification's stimulus at every phase: five 2 us
+   segments of a continuous 1 MHz square wave whose edges land 0, 20, 40, 60
+   and 80 ns before a clk falling edge. The edges come 500 ns apart against a
+   400 ns clock, so within a segment the last edge before each clk rise lands
+   100 ns later in each cycle (modulo 500 ns), and the 25 cycles whose
+   integrating phase ends under ripple see that edge at every 20 ns of its
+   range, once each. Five cycles a phase are therefore the fewest that cover
+   it, and fewer cycles a phase is no lever. Four changes came with it:
+
+   * The sample. v1d is sampled 130 ns after each clk rise, or 190 ns after
+     it when a ripple edge lies in the 60 ns before 130 ns, and the clean
+     drift of v1d from 130 to 190 ns (the mean over the clean cycles of the
+     same bit, 8 to 10 uV) is taken off such a sample. The old sample at 150
+     ns counted the OTA's 40 ns recovery from an edge as an integrator error
+     twice (7.3), about 130 uV at the 60 ns phase and up to 280 uV for an edge
+     just before the sample; the method (per-cycle increments against clean
+     ones of the same bit) is unchanged.
+   * The bitstream. The old fixed pattern (half ones) walked v1 off by 14 mV a
+     cycle at slow_cold and 7 mV at fast_hot, so the clean increments moved
+     with v1 (bit 0 by 50 uV at v1d = -230 mV). An ideal first-order loop now
+     picks bs from the sign of v1d held 2 to 4 ns after each clk rise, through
+     two ideal switches with 0.1 mV hysteresis, so bs is always at a rail.
+   * The warm-up. The clean reference was not settled at 5.2 to 7.2 us: the
+     clean VBE-branch increment still drifted from -71.18 mV at 5.3 us to
+     -71.28 mV from 9 us on (vcm_in, vcm_out and the integrators' common mode
+     settling with about 1.5 us), so the ripple now starts at 8.2 us. Read
+     from the same record (slow_cold sample 3) with the reference 0.8, 1.6
+     and 2.4 us earlier, the worst error reads 67, 99 and 131 uV against 62.5
+     uV (60.7 uV against a twin run without ripple). A shorter warm-up is no
+     lever either.
+   * Convergence. See the table of stopped runs below.
+
+   Levers, one run each way (ngspice's counts from rusage all; CPU seconds of
+   the ngspice process on this machine with other runs beside it):
+
+   ==============================================  ==========================================
+   run                                             figure, counts
+   ==============================================  ==========================================
+   copy of the old bench at the 60 ns phase,       162.8 uV; 22535 points accepted, 5746
+   old circuit, reltol 1e-4, clock grid            rejected, 97255 iterations, 225 s
+   the same without the grid                       165.4 uV (no increment moved more than
+                                                   3.3 uV); 16404, 6975, 86485, 208 s
+   new bench, new circuit, slow_cold sample 3,     54.6 uV (59.24 dB); 27371, 11524,
+   reltol 1e-4, no grids                           142258, 371 s
+   the same at reltol 1e-3                         62.5 uV (58.06 dB), no increment moved
+                                                   more than 17 uV; 11411, 3736, 66181,
+                                                   146 s
+   the same at reltol 5e-4                         62.0 uV (58.14 dB); 15395, 5564,
+                                                   88291
+   ==============================================  ==========================================
+
+   Stopped runs ('timestep too small', always naming xfe.xqa1, the npn that
+   trips the check first):
+
+   ==============================================  ==========================================
+   bench setting                                   runs stopped of 18
+   ==============================================  ==========================================
+   reltol 1e-3, clock from 0, tanh loop            4: in the supply ramp (0.48, 0.80 us) and
+                                                   6.7 ns after a clk fall (2.2, 3.4 us)
+   reltol 5e-4, the same                           4 at fast_hot: 6.6 to 6.8 ns after a clk
+                                                   fall (3.8, 11.4, 12.2 us) and at 1.6 us
+   reltol 1e-3, switch loop, clock high until      1: slow_cold sample 4 at 0.49 us, in the
+   1.4 us, breakpoints 5 to 11 ns after each       supply ramp
+   clk fall
+   the same and breakpoints every 5 ns through     0 (the CI-equivalent run below)
+   the ramp (the bench now)
+   ==============================================  ==========================================
+
+   6.6 to 8 ns after a clk fall p2 rises and the integrating switches' gating
+   changes; a step crossing that whole could not be recovered, as at the
+   comparator's regeneration (4.5). With the clock held low through the ramp
+   the first integrator's swap latch powered up as a balanced bistable and
+   resolved there; held high (p1), it follows swap. At slow_cold the ramp
+   also stopped runs as vdd passed about 0.5 V, with every device far below
+   threshold, in copies with 3, 5 and 10 pF on iref alike; a breakpoint every
+   5 ns through the ramp ran all six such copies (every 2 ns also did, at
+   twice the cost). The original circuit passed the same ramp in the copies
+   tried, so the longer start-up of the decoupled bias (7.3) is the likely
+   trigger; a tighter reltol alone did not cure it.
+
+   Cost now (the bench as committed: reltol 1e-3, breakpoints after each clk
+   fall and through the ramp), from the 18 runs of signoff sim at the three
+   corners and six samples: 13.3 to 13.8 thousand points accepted, 3.0 to 3.6
+   thousand rejected and 65 to 75 thousand Newton iterations a run, 1.27
+   million in all; ngspice's analysis time 147 to 194 s a run with five runs
+   and other work beside it. One run alone (slow_cold sample 3) took 190 s of
+   user time beside about eight others, 2.8 ms an iteration; the old bench's
+   runs here took 2.3 ms an iteration (225 s for 97255), which puts one run at
+   about 2.7 CPU-minutes and the 18 at about 49. The breakpoints after each
+   clk fall cost about 12 % of the iterations and those through the ramp about
+   2 %; a reference starting 0.8 us earlier would save 4 % and move the
+   figure by about 5 uV.
+
+   Figures (signoff sim signoff/giatherm.toml ripple, all three corners, six
+   samples, this branch): typical 55.08 to 60.04 dB (worst sample 6, 88.1
+   uV), slow_cold 55.48 to 60.20 dB (worst sample 4, 84.2 uV), fast_hot 52.62
+   to 57.84 dB (worst sample 2, 116.9 uV). Samples 1 to 6 in dB: typical
+   59.92, 59.09, 59.45, 57.55, 60.04, 55.08; slow_cold 57.60, 60.20, 58.06,
+   55.48, 55.61, 55.94; fast_hot 53.69, 52.62, 55.04, 54.87, 57.84, 55.04. The row
+   is met at every corner and sample, 7.6 dB above its limit at the worst;
+   the stretch goal (60 dB) is missed in 16 of the 18. The worst increment at
+   fast_hot ends the cycle whose p1 falls 100 ns after an edge (the segment
+   whose edges land 0 ns before a clk falling edge), the 60 to 160 ns window
+   of the review.
+
+7.6 The iref line
+   The line from the reference source to the iref pin holds capacitance to
+   vss, and the decoupling of 7.3 keeps Cline / (Cline + 10.5 pF) of a supply
+   step on the mirrors' gate-source voltage; the charge Cline times the step
+   still has to come through the five diodes. make iref-line ran the worst
+   segment (edges 0 ns before a clk falling edge) at fast_hot, samples 1 and
+   2, with the line at 1, 5 and 10 pF (signoff sim, this branch):
+
+   ========================================  ==========================================
+   line to vss                               worst error, samples 1 / 2
+   ========================================  ==========================================
+   1 pF                                      81.8 / 64.5 uV (55.73 / 57.79 dB)
+   2 pF (the CI bench, every phase)          103.4 / 116.9 uV (53.69 / 52.62 dB)
+   5 pF                                      195.2 / 234.8 uV (48.17 / 46.57 dB)
+   10 pF                                     300.0 / 353.1 uV (44.44 / 43.02 dB)
+   ========================================  ==========================================
+
+   The error grows about in proportion to the line's capacitance, and the
+   row fails between 5 and 10 pF. The CI bench now carries 2 pF, the worst of
+   an on-die reference wire: a few millimetres of minimum-width metal (0.1 to
+   0.2 fF/um to vss and neighbours) and the source's output capacitance stay
+   within it. A reference brought in from a pad or a long route must be
+   buffered near the macro or held under about 5 pF; the macro's port
+   description should say so.

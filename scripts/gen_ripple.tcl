@@ -1,88 +1,136 @@
 #!/usr/bin/env tclsh
 #-------------------------------------------------------------------------------
-# gen_ripple.tcl  writes the ripple bench's supply ripple and bitstream
+# gen_ripple.tcl  writes the ripple bench's clock and supply ripple
 #-------------------------------------------------------------------------------
-# Usage: tclsh scripts/gen_ripple.tcl > benches/ripple_stimulus.inc
+# Usage: tclsh scripts/gen_ripple.tcl ?X ...? > benches/ripple_stimulus.inc
+# With phases X (ns) given, only their segments are written, as the iref-line
+# runs (make iref-line) do for the worst phase.
+#
+# The ripple is the specification's stimulus, a 1 MHz, 50 mV square wave with
+# 1 ns edges, in five segments of 2 us. Within a segment the wave is
+# continuous and its edges land x ns before a clk falling edge, and so also
+# 100 - x and 200 - x ns after one and x + 100 ns before one (edges are 500 ns
+# apart against a 400 ns clock). x steps by 20 ns from segment to segment, so
+# the five segments put an edge at every 20 ns of the clock cycle; the half
+# period at each joint is 480 ns. The last edge before each clk rise lands
+# 100 ns later in every cycle of a segment (mod 500 ns), so the 25 cycles whose
+# integrating phase ends in the ripple see that edge at every 20 ns of its
+# 500 ns range, each once, with alternating sign.
+#
+# The clock has the shape of benches/clock.inc's but is held high (p1) from the
+# start until the falling edge after clock_on, through the supply ramp. In p1
+# the first integrator's swap latch is transparent and follows swap. Held low,
+# the latch powered up as a balanced bistable and resolved during the ramp, and
+# runs at reltol 1e-3 stopped there with 'timestep too small'.
+# Its time-step grid differs from the channel bench's: this bench has no
+# comparator, so it needs no breakpoints after the rising clk edge, but at
+# reltol 1e-3 runs stopped 6.6 to 8 ns after a falling edge, where p2 rises
+# and the gating of the integrating switches changes, so a breakpoint every
+# grid_step over that span keeps a step from crossing it whole. The same
+# source holds a breakpoint every ramp_step through the supply ramp: at
+# slow_cold, runs stopped as vdd passed about 0.5 V, where every device is
+# far below threshold (doc/failures.rst 7.5).
 
 #--- timing (ns) -----------------------------------------------------------------
-set period     400
-set first_bit  5
-set last_cycle 37
-set pattern    {0 1 0 1 0 1 1 0 0 1 0 1}
-set ripple_on  7200
-set segment    1200
-set amplitude  0.025
-set edge       1
-# The level changes between segments 160 ns into a cycle, after the mid-p1
-# sample and clear of the sampling edges.
-set switch_at  160
-# Offset x before the clk falling edge, and the level each segment starts at.
-# Three edges 500 ns apart land x ns before a clk falling and the next clk
-# rising edge in the same direction, with one edge of the other direction
-# between them.
-set segments   {0 low 0 high 5 low 5 high 20 low 20 high}
+set period    400
+set edge      1
+set high      199
+set clock_on  1200
+set grid_from 5
+set grid_to   11
+set grid_step 0.5
+set ramp_from 200
+set ramp_to   1200
+set ramp_step 5
+set ripple_on 8000
+set segment   2000
+set phases    {0 20 40 60 80}
+if {[llength $argv] > 0} { set phases $argv }
+set amplitude 0.025
+# The run ends one late sample (190 ns) after the clk rise that ends the last
+# segment, so that the cycle whose integrating phase ends there is measured.
+set tail      200
 
-#--- ripple ------------------------------------------------------------------------
 source [file join [file dirname [info script]] pwl.tcl]
 
-proc level {name amplitude} { return [expr {$name eq "high" ? $amplitude : -$amplitude}] }
-proc other {name} { return [expr {$name eq "high" ? "low" : "high"}] }
+proc ns {t} {
+    set s [format %.1f $t]
+    regsub {\.0$} $s {} s
+    return "${s}n"
+}
 
-set points [list 0 0.0]
-set now 0.0
-set start $ripple_on
-foreach {x begin} $segments {
-    set t [expr {$start + $switch_at}]
-    set target [level $begin $amplitude]
-    if {$target != $now} {
-        lappend points $t $now [expr {$t + $edge}] $target
-        set now $target
+#--- clock: high until the fall after clock_on, then one repeated cycle -----------------
+# Both sources repeat from the quiet low half of the first cycle, 300 ns
+# after clock_on.
+set repeat_at [expr {$clock_on + 300}]
+set clock [list "0 {vdd}"]
+foreach base [list $clock_on [expr {$clock_on + $period}]] {
+    if {$base > $clock_on} {
+        lappend clock "[ns $base] 0" "[ns [expr {$base + $edge}]] {vdd}"
     }
-    set state $begin
-    for {set k 0} {$k < 3} {incr k} {
-        set t [expr {$start + $period / 2 - $x + 500 * $k}]
-        set state [other $state]
-        set target [level $state $amplitude]
-        lappend points $t $now [expr {$t + $edge}] $target
-        set now $target
+    lappend clock "[ns [expr {$base + $edge + $high}]] {vdd}" \
+                  "[ns [expr {$base + 2 * $edge + $high}]] 0" \
+                  "[ns [expr {$base + 300}]] 0"
+}
+
+#--- grid: through the supply ramp, then after each falling clk edge ------------------
+set grid [list "0 0"]
+for {set t $ramp_from} {$t <= $ramp_to} {incr t $ramp_step} { lappend grid "[ns $t] 0" }
+set steps [expr {round(($grid_to - $grid_from) / $grid_step)}]
+foreach base [list $clock_on [expr {$clock_on + $period}]] {
+    set fall [expr {$base + $period / 2}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        lappend grid "[ns [expr {$fall + $grid_from + $i * $grid_step}]] 0"
+    }
+    lappend grid "[ns [expr {$base + 300}]] 0"
+}
+
+#--- ripple ------------------------------------------------------------------------
+# Edge times of one segment: the first at or after its start that lands x ns
+# before a clk falling edge (falling edges at period/2 + k period), then every
+# 500 ns within the segment.
+proc segment_edges {start x period segment} {
+    global clock_on
+    set first [expr {$clock_on + $period / 2 - $x}]
+    while {$first < $start} { incr first $period }
+    set times {}
+    for {set t $first} {$t < $start + $segment} {incr t 500} { lappend times $t }
+    return $times
+}
+
+if {($ripple_on - $clock_on) % $period != 0} { error "gen_ripple: the ripple must start on a clk rise" }
+set points [list "0 0"]
+set level 0.0
+set sign 1
+set start $ripple_on
+set count 0
+foreach x $phases {
+    set times [segment_edges $start $x $period $segment]
+    if {[llength $times] != 4} { error "gen_ripple: segment at $start ns holds [llength $times] edges" }
+    foreach t $times {
+        set next [expr {$sign * $amplitude}]
+        lappend points "[ns $t] $level" "[ns [expr {$t + $edge}]] $next"
+        set level $next
+        set sign [expr {-$sign}]
+        incr count
     }
     incr start $segment
 }
-
-#--- bitstream ----------------------------------------------------------------------
-# bs changes 3 ns after each clk rise
-proc bits_pwl {pattern first last period invert vdd} {
-    set points [list 0 [expr {$invert ? $vdd : 0}]]
-    set previous 0
-    for {set cycle $first} {$cycle <= $last} {incr cycle} {
-        set bit [lindex $pattern [expr {($cycle - $first) % [llength $pattern]}]]
-        if {$bit != $previous} {
-            set t [expr {$cycle * $period + 3}]
-            set from [expr {($previous ^ $invert) ? $vdd : 0}]
-            set to   [expr {($bit ^ $invert) ? $vdd : 0}]
-            lappend points $t $from [expr {$t + 1}] $to
-            set previous $bit
-        }
-    }
-    return $points
-}
-
-# Formats "time value" pairs; a non-empty unit_value replaces each 1 with it.
-proc words {points unit_value} {
-    set out {}
-    foreach {t v} $points { lappend out "${t}n [expr {$unit_value eq "" ? $v : ($v ? $unit_value : 0)}]" }
-    return $out
-}
+set stop [expr {$start + $tail}]
 
 puts "*-------------------------------------------------------------------------------"
-puts "* ripple_stimulus.inc  supply ripple and fixed bitstream of the ripple bench"
+puts "* ripple_stimulus.inc  clock and supply ripple of the ripple bench"
 puts "*-------------------------------------------------------------------------------"
 puts "* Generated by scripts/gen_ripple.tcl; edit the generator, not this file."
-puts "* Ripple: none until [expr {$ripple_on + $switch_at}] ns, then six [expr {$segment / 1000.0}] us segments of a"
-puts "* 1 MHz, 50 mV square wave whose edges fall x ns before the clk falling"
-puts "* edge (x = 0, 5, 20), each in both directions."
-puts "* Bits from cycle $first_bit on: $pattern, repeated."
+puts "* clk: as benches/clock.inc from $clock_on ns on, high before. Grid: a breakpoint every"
+puts "* $grid_step ns from $grid_from to $grid_to ns after each falling clk edge, and every"
+puts "* $ramp_step ns from $ramp_from to $ramp_to ns, through the supply ramp."
+puts "* Ripple: none until $ripple_on ns, then a 1 MHz, 50 mV square wave in"
+puts "* [llength $phases] segments of [expr {$segment / 1000.0}] us whose edges land x ns before a clk falling edge,"
+puts "* x = [join $phases {, }] ($count edges, the first from 0 to +25 mV)."
+puts "* The bench's transient ends at [expr {$stop / 1000.0}] us."
 puts ""
-puts [pwl_source "vrip  vrs   vsrc " [words $points ""]]
-puts [pwl_source "vbs   bss   0    " [words [bits_pwl $pattern $first_bit $last_cycle $period 0 1] "{vdd}"]]
-puts [pwl_source "vbsb  bsbs  0    " [words [bits_pwl $pattern $first_bit $last_cycle $period 1 1] "{vdd}"]]
+puts [pwl_source "vclk   clks  0    " $clock "r=[ns $repeat_at]"]
+puts [pwl_source "vgrid  grid  0    " $grid "r=[ns $repeat_at]"]
+puts "rgrid  grid  0     1k"
+puts [pwl_source "vrip   vrs   vsrc " $points]

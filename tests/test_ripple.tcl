@@ -67,4 +67,81 @@ test ripple-wrong-amplitude {a 100 mV swing fails} -body {
     ripple::measure [record {14 0.0005} 0.1] 1.2
 } -returnCodes error -match glob -result {*mV of ripple, not 50*}
 
+# 20 cycles as above, with a ripple step at offset (ns after each clk rise) in
+# every cycle from cycle 12 on, a spike of the given height in v1d from the
+# step (the OTA's recovery), and a ramp of v1d through p1 of slope
+# (V/s) that every cycle shares. The spike lasts 44 ns from the step. extra(k) is added in the p2 of cycle k.
+proc record_steps {extra offset spike slope {bs_level ""}} {
+    set names {time clk bs v1d ripple}
+    foreach name $names { set col($name) {} }
+    set v 0.0
+    set times {0 1 60 90 95 100 101 110 120 130 140 145 150 151 160 190 194 195 199 200 201 300 399}
+    for {set k 0} {$k < 20} {incr k} {
+        set t0 [expr {$k * 400e-9}]
+        set bit [expr {$k % 2}]
+        set r 0.0
+        foreach dt $times {
+            set t [expr {$t0 + $dt * 1e-9}]
+            set clk [expr {$dt >= 1 && $dt <= 200 ? 1.2 : 0.0}]
+            if {$dt == 300} {
+                set v [expr {$v + ($bit ? -0.012 : 0.010)}]
+                if {[dict exists $extra $k]} { set v [expr {$v + [dict get $extra $k]}] }
+            }
+            if {$k >= 12 && $dt >= $offset + 1} { set r [expr {($k % 2 ? 0.5 : -0.5) * 0.05}] }
+            set out $v
+            if {$dt <= 200} { set out [expr {$v + $slope * ($dt - 130) * 1e-9}] }
+            if {$k >= 12 && $dt >= $offset + 1 && $dt < $offset + 45} { set out [expr {$out + $spike}] }
+            set b [expr {$bit ? 1.2 : 0.0}]
+            if {$bs_level ne "" && $k == 15 && $dt >= 201} { set b $bs_level }
+            lappend col(time) $t
+            lappend col(clk) $clk
+            lappend col(bs) $b
+            lappend col(v1d) $out
+            lappend col(ripple) $r
+        }
+    }
+    set d [dict create names $names]
+    foreach name $names { dict set d $name $col($name) }
+    return $d
+}
+
+test ripple-moved {a step within 60 ns before the early sample moves it to the late one} -body {
+    # step 30 ns before the early sample, a 2 mV spike after it, 0.4 mV in cycle 15
+    lassign [ripple::measure [record_steps {15 0.0004} 100 0.002 0.0] 1.2] worst spread count
+    format %.1f [expr {$worst * 1e6}]
+} -result {400.0}
+
+test ripple-early {a step after the early sample leaves it in place} -body {
+    # the spike runs from 151 to 195 ns, after the early sample at 130 ns
+    lassign [ripple::measure [record_steps {15 0.0004} 150 0.002 0.0] 1.2] worst
+    format %.1f [expr {$worst * 1e6}]
+} -result {400.0}
+
+test ripple-drift {the clean drift from the early to the late sample is taken off} -body {
+    # v1d ramps by 1 uV/ns through p1, 60 uV from the early to the late sample;
+    # uncorrected, the first increment under ripple (early to late) would err by 60 uV
+    lassign [ripple::measure [record_steps {15 0.00004} 100 0.002 1e3] 1.2] worst
+    format %.1f [expr {$worst * 1e6}]
+} -result {40.0}
+
+test ripple-drift-size {the ramp of the drift cases is 60 uV from the early to the late sample} -body {
+    # a clean cycle of the record, read at both instants
+    set d [record_steps {15 0.0004} 100 0.002 1e3]
+    set t [dict get $d time]
+    set v [dict get $d v1d]
+    expr {round(([wave::at $t $v [expr {5 * 400e-9 + 190e-9}]] - [wave::at $t $v [expr {5 * 400e-9 + 130e-9}]]) * 1e6)}
+} -result {60}
+
+test ripple-bit-undefined {bs between the levels in a measured p2 fails} -body {
+    ripple::measure [record_steps {} 100 0.0 0.0 0.6] 1.2
+} -returnCodes error -match glob -result {ripple: bs is at 0.600 V*neither bit}
+
+test ripple-bench-end {the bench's transient ends where its stimulus says} -body {
+    set fh [open [file join $root benches ripple.sp]]; set deck [read $fh]; close $fh
+    set fh [open [file join $root benches ripple_stimulus.inc]]; set stim [read $fh]; close $fh
+    regexp -line {^tran 20n ([0-9.]+)u uic} $deck -> stop
+    regexp -line {transient ends at ([0-9.]+) us} $stim -> stated
+    expr {$stop == $stated}
+} -result 1
+
 cleanupTests
