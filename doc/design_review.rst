@@ -218,14 +218,16 @@ failing case, its fix and the test or run that covers it now.
        -0.27 mV on the sampled ΔVBE, which the swap keeps and a trim at
        code 16 does not see.
      - medium
-     - Not fixed yet. The charge_balance bench read 0.00185 at code 0 and
-       85 C on an earlier core (doc/failures.rst 5.12), and vbe_l's
-       recovery from the VBE plates' sampling charge also sets the
-       charge-ratio row's floor at slow_cold. Less source resistance or less
-       decoupling on vbe_l and vbe_h must come with the ripple fix of T4
-       and T6, since the two pull in opposite directions.
-     - signoff/pending (front_end_settling); the charge_balance deck runs at
-       any trim code and temperature for it.
+     - The plates' kicks never died out within a phase, so the sampled ΔVBE
+       stood 0.58 to 1.55 mV high at code 0 (doc/failures.rst 7.4). vbe_l
+       and vbe_h now carry 0.75 pF and 12 pF, about 29 ns at code 0 and
+       85 C, with 513 fF from vdd to vbe_h for the supply balance; the
+       sampled ΔVBE is within 0.05 mV of its DC value at codes 0 and 31 and
+       at -40 and 85 C.
+     - The runs of doc/failures.rst 7.4 (front end loaded by the extracted
+       core, before p1 and p2 fall); the charge_balance deck runs at any trim
+       code and temperature. The model does not yet take settling terms at
+       codes 0 and 31 (signoff/pending, model_settling).
    * - T3
      - The swap inverts the loop at the half, which negates the integrator
        states, so the count's residue becomes [v1(N) - 2 v1(N/2)]/(c - a),
@@ -263,16 +265,24 @@ failing case, its fix and the test or run that covers it now.
        capacitance to vdd, so a supply step moves every mirror's current
        until the iref node recovers.
      - medium
-     - Not fixed yet: gate decoupling of the PMOS mirrors to vdd, and the
-       iref line at 1, 5 and 10 pF outside CI.
-     - signoff/pending (iref_line, ripple_every_phase).
+     - 10 pF of MIM from iref to vdd holds the mirrors' gate-source voltage
+       through a supply step (doc/failures.rst 7.3). `make iref-line` runs
+       the worst phase and sample with the line at 1, 5 and 10 pF: 64 to
+       82 uV, 195 to 235 uV and 300 to 353 uV, so the 10 pF line misses the
+       row and the macro's iref line must stay under about 5 pF or be
+       buffered (doc/failures.rst 7.6). The CI bench carries 2 pF.
+     - The ripple row with a 2 pF iref line; the iref-line runs outside CI.
    * - T6
      - The ripple bench put the ripple's edges only 0, 5 and 20 ns before a
        clk falling edge. The specification's own stimulus phased with its
        edges 60 ns before a clk falling edge gave 43.83 dB at slow_cold
        sample 3, against 45.
      - high
-     - Not fixed yet. The bench that covers every 20 ns of the cycle lands
-       with the circuit fix of the slow supply path, never in place of it.
-     - signoff/pending (ripple_every_phase); the ripple row as it stands
-       runs at every corner and mismatch sample.
+     - The supply step reached the sample through the bias mirror gate (T4)
+       and the slow front-end nodes (T2), both fixed. The bench now runs
+       five 2 us segments of the continuous 1 MHz wave with edges 0, 20, 40,
+       60 and 80 ns before a clk falling edge, which put edges at every
+       20 ns of the cycle (doc/failures.rst 7.5). The earlier circuit gives
+       46.66 dB on it at slow_cold sample 3, the present one 58.06 dB.
+     - The ripple row at every corner and mismatch sample, worst 52.62 dB at
+       fast_hot sample 2 (signoff sim of the ripple bench, 2026-12-25).
