@@ -231,7 +231,9 @@ in the circuit or bench. Figures name the simulation that showed them.
    PWL clock and a zero-volt source on a node of its own with a breakpoint
    every 0.2 ns over the 14 ns after each rising clk edge. ngspice restarts
    its step at each breakpoint, so no step crosses those events whole. The
-   channel, startup and ripple benches include it. Runs with `signoff sim
+   channel and startup benches include it (the grid is now the one of
+   section 9.1); the ripple bench, which has no comparator, carries its own
+   shorter grid (7.5). Runs with `signoff sim
    signoff/giatherm.toml channel --corner C --samples 0` on 2026-12-25,
    each on one thread beside up to seven other runs; times are the wall
    time of the whole command, its extraction of the core included:
