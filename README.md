@@ -36,7 +36,7 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | input | reference current, 5 uA sunk from this pin |
+| iref | input | reference current, 5 uA sunk from this pin; the line from the reference must stay under about 5 pF to vss or be buffered near the macro (10 pF misses the ripple row) |
 | clk | input | 2.5 MHz clock; high is the sampling phase |
 | rst | input | holds both integrators and clears the latch; release it with clk high, before a falling edge |
 | swap | input | high for the second half of each conversion; changes on a rising clk edge |
