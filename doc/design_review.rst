@@ -206,11 +206,12 @@ failing case, its fix and the test or run that covers it now.
        plate or a vbe_l or vbe_h track, which leaves 1.6 fF. What remains
        in the core is split in doc/failures.rst 5.11.
      - The charge_balance bench on the extracted core against the same
-       deck's DC front end, own row charge_balance_mu at 0.0005. Met at
-       typical (0.00041) and fast_hot (0.00037), missed at slow_cold
-       (0.00130, of which 0.00047 with schematic leaves), so the row
-       stands in signoff/pending. The model takes each branch's charge
-       from the same deck.
+       deck's DC front end, own row charge_balance_mu at 0.0005. After the
+       wiring fix it read 0.00041, 0.00130 and 0.00037 at typical,
+       slow_cold and fast_hot; with the faster front-end nodes of T2 it
+       reads 0.00093, 0.00047 and 0.00101, so the row stands in
+       signoff/pending. The model takes each branch's charge from the same
+       deck.
    * - T2
      - At trim code 0 and 85 C the front end is still settling when the
        switches open (vbe_l about 6.5 pF behind 14.5 kohm, vbe_h 48 pF
