@@ -21,7 +21,7 @@ namespace eval channel_model {
 # schematic core is dropped, since the cells hold the drawn core's extraction.
 proc channel_model::deck {header netlist} {
     variable root
-    set text [model_params::read_text [file join $root benches channel.sp]]
+    set text [model::read_text [file join $root benches channel.sp]]
     set lines [split $text \n]
     set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
     foreach line [lrange $lines 1 end] {

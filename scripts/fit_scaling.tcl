@@ -41,19 +41,6 @@ proc fit_scaling::kit_path {} {
     return $kit
 }
 
-proc fit_scaling::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc fit_scaling::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # The deck is the title line of benches/fe_sweep.sp, then the kit, supply and
 # cell lines, then the rest of that deck.
 proc fit_scaling::make_deck {kit} {
@@ -61,7 +48,7 @@ proc fit_scaling::make_deck {kit} {
     variable vdd
     variable corner
 
-    set bench [read_file [file join $root benches fe_sweep.sp]]
+    set bench [model::read_text [file join $root benches fe_sweep.sp]]
     set split [string first "\n" $bench]
     set deck  "[string range $bench 0 $split]"
     foreach {library section} $corner {
@@ -93,14 +80,14 @@ proc fit_scaling::simulate {} {
     file mkdir $run
     set here [pwd]
     try {
-        write_file [file join $run .spiceinit] [make_spiceinit $kit]
-        write_file [file join $run fe_sweep.sp] [make_deck $kit]
+        model::write_text [file join $run .spiceinit] [make_spiceinit $kit]
+        model::write_text [file join $run fe_sweep.sp] [make_deck $kit]
         cd $run
         if {[catch {exec ngspice -b fe_sweep.sp >& fe_sweep.log} message]} {
-            set tail [lrange [split [read_file fe_sweep.log] "\n"] end-20 end]
+            set tail [lrange [split [model::read_text fe_sweep.log] "\n"] end-20 end]
             error "ngspice failed ($message), the log ends:\n[join $tail "\n"]"
         }
-        foreach line [split [read_file fe_sweep.log] "\n"] {
+        foreach line [split [model::read_text fe_sweep.log] "\n"] {
             if {[regexp -nocase {^\s*error|simulation interrupted|dc solution failed|timestep too small|transient op} $line]} {
                 error "ngspice reported: $line"
             }
@@ -108,7 +95,7 @@ proc fit_scaling::simulate {} {
         if {![file exists fe_sweep.data]} {
             error "ngspice wrote no fe_sweep.data"
         }
-        set data [read_file fe_sweep.data]
+        set data [model::read_text fe_sweep.data]
     } finally {
         cd $here
         file delete -force $run
@@ -294,7 +281,7 @@ proc fit_scaling::main {arguments} {
 
     file mkdir [file dirname $output]
     set partial $output.partial
-    write_file $partial $text
+    model::write_text $partial $text
     file rename -force $partial $output
     puts [format "scale_a = %.4f" $a]
     puts [format "scale_b = %.4f" $b]

@@ -5,6 +5,7 @@
 # Usage: tclsh scripts/model_params.tcl OUTPUT   (in a signoff command bench)
 
 source [file join [file dirname [file normalize [info script]]] .. benches post charge_balance.tcl]
+source [file join [file dirname [file normalize [info script]]] .. trim model.tcl]
 
 namespace eval model_params {
     variable root      [file normalize [file join [file dirname [info script]] ..]]
@@ -40,19 +41,6 @@ proc model_params::thermal {celsius} {
     return [expr {$boltzmann * ($celsius + $kelvin) / $charge}]
 }
 
-proc model_params::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model_params::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc model_params::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { error "model_params: $name is not set" }
     return $::env($name)
@@ -65,7 +53,7 @@ proc model_params::simulate {dir name deck} {
     variable cpu
     set here [pwd]
     set spiceinit [file join [file dirname [env SIGNOFF_HEADER]] .. .. .. spice .spiceinit]
-    write_text [file join $dir $name.sp] $deck
+    model::write_text [file join $dir $name.sp] $deck
     cd $dir
     try {
         if {[file exists $spiceinit] && ![file exists .spiceinit]} { file copy $spiceinit .spiceinit }
@@ -94,7 +82,7 @@ proc model_params::simulate {dir name deck} {
 
 proc model_params::expect_file {path} {
     if {![file exists $path]} { error "model_params: [file tail $path] was not written" }
-    return [read_text $path]
+    return [model::read_text $path]
 }
 
 #--- front-end deck ------------------------------------------------------------
@@ -430,7 +418,7 @@ proc model_params::read_ota {log} {
 # dropped, since the cells hold the drawn core's extraction.
 proc model_params::charge_deck {header netlist temperature vdd code} {
     variable root
-    set lines [split [read_text [file join $root benches charge_balance.sp]] \n]
+    set lines [split [model::read_text [file join $root benches charge_balance.sp]] \n]
     set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
@@ -638,7 +626,7 @@ proc model_params::write {path params note} {
     dict for {name value} $params {
         append text [format "%-18s %.12g\n" $name $value]
     }
-    write_text $path.partial $text
+    model::write_text $path.partial $text
     file rename -force $path.partial $path
 }
 
