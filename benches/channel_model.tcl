@@ -20,18 +20,7 @@ namespace eval channel_model {
 # benches/channel.sp with the corner's header and cells: its own include of the
 # schematic core is dropped, since the cells hold the drawn core's extraction.
 proc channel_model::deck {header netlist} {
-    variable root
-    set text [model::read_text [file join $root benches channel.sp]]
-    set lines [split $text \n]
-    set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            if {$path eq "cells/int1_core.spice"} { continue }
-            set line ".include [file join $root $path]"
-        }
-        append deck "$line\n"
-    }
-    return $deck
+    return [model_params::bench_deck channel $header $netlist]
 }
 
 #--- charge balance of each half --------------------------------------------------

@@ -411,14 +411,12 @@ proc model_params::read_ota {log} {
     return [list $gain $offset]
 }
 
-#--- branch charges ---------------------------------------------------------------------
-# The charge-balance deck (benches/charge_balance.sp) on the corner's cells,
-# one run a condition {temperature vdd code}. Each run of the same deck and
-# seed draws the same silicon. Its own include of the schematic core is
-# dropped, since the cells hold the drawn core's extraction.
-proc model_params::charge_deck {header netlist temperature vdd code} {
+#--- bench decks ------------------------------------------------------------------------
+# A bench deck on the corner's header and cells. Its own include of the
+# schematic core is dropped, since the cells hold the drawn core's extraction.
+proc model_params::bench_deck {bench header netlist} {
     variable root
-    set lines [split [model::read_text [file join $root benches charge_balance.sp]] \n]
+    set lines [split [model::read_text [file join $root benches $bench.sp]] \n]
     set deck "[lindex $lines 0]\n.include $header\n.include $netlist\n"
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
@@ -427,6 +425,15 @@ proc model_params::charge_deck {header netlist temperature vdd code} {
         }
         append deck "$line\n"
     }
+    return $deck
+}
+
+#--- branch charges ---------------------------------------------------------------------
+# The charge-balance deck (benches/charge_balance.sp) on the corner's cells,
+# one run a condition {temperature vdd code}. Each run of the same deck and
+# seed draws the same silicon.
+proc model_params::charge_deck {header netlist temperature vdd code} {
+    set deck [bench_deck charge_balance $header $netlist]
     append deck "* condition of this run\n.temp $temperature\n.param vdd = $vdd\n.param code = $code\n.param swap = 0\n"
     # .end must stay last
     regsub {\n\.end\n(.*)$} $deck "\n\\1" deck
