@@ -237,13 +237,12 @@ failing case, its fix and the test or run that covers it now.
      - Shown on the model with the swap as built (doc/failures.rst 8.2,
        model notes section 5): the largest residue of a reading over -40 to
        85 C and the three supplies is 0.21 to 0.28 C, against 0.09 to
-       0.11 C with swap held low. The residue took up to 0.16 C of the error
-       after trim in the mismatch samples and 0.22 C at typical without
-       mismatch (`signoff sim signoff/giatherm.toml model_error --corner
-       typical --samples 0`, 2026-12-25), above the 0.2 C at which the swap
-       must keep the first integrator's state sign (the first OTA chopped
-       with swq, the npn swap kept). That change is not made yet and stands
-       in signoff/pending.
+       0.11 C with swap held low. In the CI run of 2026-12-25 the residue
+       took up to 0.24 C of the error after trim over the mismatch samples
+       (0.14 C at typical without mismatch), above the 0.2 C at which the
+       swap must keep the first integrator's state sign (the first OTA
+       chopped with swq, the npn swap kept). That change is not made yet
+       and stands in signoff/pending.
      - model_error prints the residue's share of the error after trim
        (residue_share_c) and the largest residue with the swap as built and
        with it held low (residue_largest_c, residue_largest_no_swap_c) at
@@ -285,5 +284,7 @@ failing case, its fix and the test or run that covers it now.
        60 and 80 ns before a clk falling edge, which put edges at every
        20 ns of the cycle (doc/failures.rst 7.5). The earlier circuit gives
        46.66 dB on it at slow_cold sample 3, the present one 58.06 dB.
-     - The ripple row at every corner and mismatch sample, worst 52.62 dB at
-       fast_hot sample 2 (signoff sim of the ripple bench, 2026-12-25).
+     - The ripple row at every corner and mismatch sample: in the CI run
+       of 2026-12-25, 17 of 18 runs met it (53.32 dB at worst) and one
+       stopped with 'timestep too small' (doc/failures.rst 7.7), so the row
+       stands in signoff/pending.

@@ -735,6 +735,19 @@ in the circuit or bench. Figures name the simulation that showed them.
    buffered near the macro or held under about 5 pF; the macro's port
    description should say so.
 
+7.7 A ripple run stopped in the CI run
+   In the CI run of 2026-12-25 on a fresh clone (commit 5a32265), 17 of the
+   18 ripple runs met the row, from 53.32 dB (slow_cold sample 3) to
+   58.51 dB, and slow_cold sample 6 stopped with 'timestep too small' at npn
+   xfe.xqa1 at 2.81 us, during the supply ramp, so the row was not measured.
+   That run's deck rerun by ngspice with one option changed, the same day:
+   gear at reltol 1e-4 ran through (54.82 dB, 287 s) and trap at reltol
+   1e-3 ran through (54.04 dB, 98 s). Trap over all 18 runs (`signoff sim -j
+   4 signoff/giatherm.toml ripple --samples 6`) stopped in four of the six
+   fast_hot samples (the first at 8.60 us) and met the row in the other 14
+   (53.99 dB at worst). The bench keeps gear at reltol 1e-3; the row stands
+   in signoff/pending until every run goes through. Not fixed yet.
+
 8. Model and trim
 =================
 
@@ -853,6 +866,20 @@ in the circuit or bench. Figures name the simulation that showed them.
    therefore unchanged. A nodeset from a DC run of the
    front end was not tried for the operating point at -40 C, because no
    present sample fails there. Not fixed yet.
+
+   In the CI run of 2026-12-25 on a fresh clone (commit 5a32265) 17 of the
+   18 model_error runs gave a figure, from 0.424 to 0.845 C, and fast_hot
+   sample 3 stopped at -40 C with 'timestep too small' at npn xfe.xqa1
+   (2.30 us). The deck written by that run, rerun alone by ngspice, stops at
+   the same instant, so the stop follows the deck and not the load. With
+   one option changed that case ran through at gear reltol 1e-3 (51 s),
+   gear 5e-3 (29 s) and trap 1e-2 (32 s). Over all 18 samples, gear at 5e-3
+   stopped in four (typical 6, slow_cold 1 and fast_hot 2 of 6), so
+   tightening the tolerance only moves the stops. At typical without
+   mismatch, trap at 1e-2 reads mu 2.6e-4 below gear at 1e-4 (0.476949
+   against 0.477213) and gear at 1e-2 1.2e-4 above it, so trap is also the
+   less accurate. The deck keeps gear at reltol 1e-2 and the row stands in
+   signoff/pending.
 
 8.6 Swap halves of the channel wider apart than the model's
    channel_model at fast_hot and slow_cold (no mismatch, 27 C, 2026-12-25)
