@@ -46,46 +46,52 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 ## 3. Results
 
 The tables below are spec/table.md of the two sign-off configurations, from
-one run of .ci/run on a fresh clone (last CI run of 2026-12-25, 43 minutes
-on 8 cores: 98 s for the drawn core, 41 minutes for the models
-configuration). The drawn core's configuration ended in SIGNOFF PASS and the
-models configuration in SIGNOFF OPEN: every row that it did not meet is a
-part not built yet (model, counter, trim procedure, flow) and stands in
-signoff/pending. Of two earlier CI runs of the same day, one (start-up
-bench's time-out at 10 minutes) ended in SIGNOFF FAIL on that bench alone at
-fast_hot (doc/failures.rst 4.6), and one gave the same table as the last in
-SIGNOFF OPEN (52 minutes) before the stimulus generators were merged.
+one run of .ci/run on a fresh clone of commit 5a32265 (2026-12-25, 34
+minutes on 8 cores, 220.8 CPU-minutes against a budget of 185 for this
+stage). The drawn core's configuration ended in SIGNOFF PASS. The models
+configuration ended in SIGNOFF FAIL on two rows whose runs stopped with
+'timestep too small': one of the 18 ripple runs (slow_cold sample 6) and one
+of the 18 model runs (fast_hot sample 3, in its charge-balance deck at
+-40 C). Both rows now stand in signoff/pending with their attempts
+(doc/failures.rst 7.7 and 8.5); every other row that the run did not meet
+was already there. The commits after that run change only documents and
+the pending list.
 
 In the models configuration the first-integrator core is simulated from its
-flat extraction wherever a bench takes the whole core (channel, ripple,
-startup, int1_settle), and int1_loop simulates the four drawn leaves from
-their own extractions plus the wiring between them. The other blocks are
+flat extraction wherever a bench takes the whole core (channel,
+channel_model, ripple, startup, int1_settle, charge_balance and the model's
+parameter runs), and int1_loop simulates the four drawn leaves from their
+own extractions plus the wiring between them. The other blocks are
 schematics with estimated wire loads, and signoff labels every row "on the
-schematic". None of the figures comes from the model yet. "Worst" is the
-worst corner or mismatch sample of the typical, slow_cold and fast_hot runs.
-In short: the whole channel now runs its 256 counted cycles at every corner
-with the drawn core and reads within 5.2 C untrimmed (0.37 C at fast_hot,
-1.28 C at slow_cold, 5.19 C at typical), the start-up and ripple rows are met
-at every corner and sample, and a whole-channel run takes 31 minutes on one
-thread against the 12 asked (signoff/pending). The benches' clock
-carries a time-step grid for convergence (doc/failures.rst 4.5).
+schematic". The temperature-error rows come from the real-number model,
+whose parameters are simulated by the same command at each corner and
+sample. "Worst" is the worst corner or mismatch sample of the typical,
+slow_cold and fast_hot runs.
+
+In short: the whole channel reads within 3.01 C untrimmed at every corner
+and agrees with the model within 0.004 in its 256-cycle mean; the ripple row
+holds at every 20 ns phase of the 1 MHz ripple in the 17 runs that finished
+(53.32 dB at worst); on the model the error after one-point trim is 0.42 to
+0.85 C in the 17 model runs that finished, against 2.0 C; the drawn core's
+charge ratio is within 0.0005 of its DC front end only at slow_cold; and a
+whole-channel run takes about 15 CPU-minutes (doc/failures.rst 9.1).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | front-end PMOS mirror output headroom at the highest trim code, on the schematic | at least 100 | 136.8 | mV | slow_cold | 136.8 | 136.8 | met on the schematic |
 | OTA open-loop differential DC gain with its CMFB, extracted once the core is drawn | at least 60 | 73.608 | dB | fast_hot | 73.608 | 74.546 | met on the schematic |
-| first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 85.979 | deg | fast_hot | 85.979 | 88.753 | met on the schematic |
-| first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 88.307 | deg | slow_cold | 88.307 | 91.831 | met on the schematic |
-| first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 131.1 | ns | fast_hot | 124.3 | 131.1 | met on the schematic |
-| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 47.54 | dB | slow_cold sample 3 | 47.54 | 54.34 | met on the schematic |
-| stretch goal of the same figure | at least 60 | 47.54 | dB | slow_cold sample 3 | 47.54 | 54.34 | missed on the schematic (stretch) |
-| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 5.186 | C | typical | 5.186 | 5.186 | met on the schematic |
-| the same reading at every corner, at the corner's own temperature | at most 10 | 5.186 | C | typical | 0.366 | 5.186 | met on the schematic |
-| average supply current of the whole channel while converting, on transistors | at most 180 | 130.56 | uA | typical | 130.56 | 130.56 | met on the schematic |
-| 256-cycle bitstream mean on transistors against the model's, fixed sensor input at 27 C | at most 0.02 |  |  |  |  |  | not measured |
+| first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 86.117 | deg | fast_hot | 86.117 | 88.884 | met on the schematic |
+| first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 88.305 | deg | slow_cold | 88.305 | 91.848 | met on the schematic |
+| first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 131.16 | ns | fast_hot | 126.23 | 131.16 | met on the schematic |
+| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 |  | dB |  |  |  | not measured |
+| stretch goal of the same figure | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 3.003 | C | typical | 3.003 | 3.003 | met on the schematic |
+| the same reading at every corner, at the corner's own temperature | at most 10 | 3.003 | C | typical | 0.139 | 3.003 | met on the schematic |
+| average supply current of the whole channel while converting, on transistors | at most 180 | 130.73 | uA | typical | 130.73 | 130.73 | met on the schematic |
+| 256-cycle bitstream mean on transistors against the model's, fixed sensor input at 27 C | at most 0.02 | 0.0039062 |  | typical temp=27 | 0 | 0.0039062 | met on the schematic |
 | second integrator differential loop under integrating-phase load | at least 55 | 82.427 | deg | fast_hot | 82.427 | 87.811 | met on the schematic |
-| second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 91.453 | deg | slow_cold | 91.453 | 92.268 | met on the schematic |
-| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 | 13.203 | us | typical | 12.808 | 13.203 | met on the schematic |
+| second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 91.454 | deg | slow_cold | 91.454 | 92.269 | met on the schematic |
+| from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 | 15.202 | us | fast_hot | 14.803 | 15.202 | met on the schematic |
 | worst error from -40 to 85 C after one-point trim, on the model with parameters from this corner and mismatch sample | at most 2 |  | C |  |  |  | not measured |
 | stretch goal of the same figure | at most 1 |  | C |  |  |  | not measured (stretch) |
 | failed checks of the counter, trim and model bench | at most 0 |  |  |  |  |  | not measured |
@@ -104,7 +110,9 @@ carries a time-step grid for convergence (doc/failures.rst 4.5).
 | strobe rising to bs settled, 1 mV input | at most 20 | 6.0194 | ns | slow_cold | 0.876 | 6.0194 | met on the schematic |
 | wrong decisions at +-1 mV, swap low and high | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | bs settled before the next p2 rises | at least 25 | 177.03 | ns | fast_hot | 177.03 | 178.78 | met on the schematic |
-| difference of the swap-low and swap-high half means of the 256-cycle run | at most 0.016 | 0.0078125 |  | fast_hot | 0 | 0.0078125 | met on the schematic |
+| difference of the swap-low and swap-high half means of the 256-cycle run | at most 0.016 | 0.0078125 |  | typical | 0.0078125 | 0.0078125 | met on the schematic |
+| first-integrator charge ratio from its steps against the same deck's DC front end with alpha = 10, mean of the swap halves | at most 0.0005 | 0.00101 |  | fast_hot | 0.000471 | 0.00101 | missed on the schematic |
+| charge-balance mu of each swap half from the transistors' first-integrator steps against the model's, at 27 C | at most 0.0008 | 0.002593 |  | fast_hot temp=27 | 0.000122 | 0.002593 | missed on the schematic |
 
 The drawn core's configuration (signoff/int1_core.toml) also passes DRC, LVS
 and extraction on the core and its four leaves, and its planted layout fault.
@@ -113,9 +121,13 @@ references, phase generator and int2 network as schematics around it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator core, drawn | at most 30000 | 27169 | um2 | the bounding box of int1_core | 27169 | 27169 | met |
-| first integrator within 0.1% of a 0.4 V differential output step, extracted core | at most 180 | 131.1 | ns | fast_hot | 124.3 | 131.1 | met |
+| first-integrator core, drawn | at most 30000 | 27380 | um2 | the bounding box of int1_core | 27380 | 27380 | met |
+| first integrator within 0.1% of a 0.4 V differential output step, extracted core | at most 180 | 131.16 | ns | fast_hot | 126.23 | 131.16 | met |
 
+The figures of the ripple and model rows that the run did not measure:
+the 17 ripple runs that finished gave 53.32 to 58.51 dB, and the 17 model
+runs 0.424 to 0.845 C after trim (typical 0.424 to 0.686, slow_cold 0.441 to
+0.845, fast_hot 0.470 to 0.614), with the 1.0 C stretch met in each of them.
 The project's own rule script (`make rules`) counts no LU.b or wide-metal
 spacing violation on the drawn core in the same run.
 
