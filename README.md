@@ -54,8 +54,9 @@ configuration ended in SIGNOFF FAIL on two rows whose runs stopped with
 of the 18 model runs (fast_hot sample 3, in its charge-balance deck at
 -40 C). Both rows now stand in signoff/pending with their attempts
 (doc/failures.rst 7.7 and 8.5); every other row that the run did not meet
-was already there. The commits after that run change only documents and
-the pending list.
+was already there. The commits after that run change documents and the
+pending list, and merge repeated file and deck helpers of the model's
+scripts, which write the same decks and scaling as before.
 
 In the models configuration the first-integrator core is simulated from its
 flat extraction wherever a bench takes the whole core (channel,
