@@ -32,6 +32,12 @@ namespace eval model_params {
 
     # CPU seconds of every simulation, summed
     variable cpu 0.0
+
+    # A charge-balance run that stops with 'timestep too small' at a clk edge
+    # is run again once at the tighter tolerance below, which went through in
+    # every stopped case tried (doc/failures.rst 8.5). reruns lists them.
+    variable charge_rerun ".options method=gear reltol=1e-3"
+    variable reruns {}
 }
 
 proc model_params::thermal {celsius} {
@@ -48,8 +54,23 @@ proc model_params::env {name} {
 
 #--- simulation ----------------------------------------------------------------
 # Runs one deck in dir under /usr/bin/time and returns its log. Any ngspice
-# error, failed analysis or missing output voids the run.
-proc model_params::simulate {dir name deck} {
+# error, failed analysis or missing output voids the run. With rerun, an
+# options line, a run that stopped with 'timestep too small' is run once more
+# with that line added; a second failure voids it.
+proc model_params::simulate {dir name deck {rerun ""}} {
+    variable reruns
+    if {$rerun ne ""} {
+        if {![catch {run_deck $dir $name $deck} log]} { return $log }
+        if {![string match -nocase "*timestep too small*" $log]} { error $log }
+        set stop ?
+        regexp -nocase {time = ([0-9.e+-]+)} $log -> stop
+        lappend reruns [list $dir $name $stop]
+        regsub {\n\.end\n*$} $deck "\n$rerun\n.end\n" deck
+    }
+    return [run_deck $dir $name $deck]
+}
+
+proc model_params::run_deck {dir name deck} {
     variable cpu
     set here [pwd]
     set spiceinit [file join [file dirname [env SIGNOFF_HEADER]] .. .. .. spice .spiceinit]
@@ -59,6 +80,8 @@ proc model_params::simulate {dir name deck} {
         if {[file exists $spiceinit] && ![file exists .spiceinit]} { file copy $spiceinit .spiceinit }
         set status [catch {exec /usr/bin/time -f "cpu %U %S" -o $name.time ngspice -b $name.sp > $name.log 2>@1} message]
         set log [expect_file $name.log]
+        set timed [regexp {cpu ([0-9.]+) ([0-9.]+)} [expect_file $name.time] -> user system]
+        if {$timed} { set cpu [expr {$cpu + $user + $system}] }
         if {$status} {
             set tail [join [lrange [split $log \n] end-15 end] \n]
             error "model_params: ngspice failed on $name ($message), the log ends:\n$tail"
@@ -70,10 +93,7 @@ proc model_params::simulate {dir name deck} {
                 error "model_params: ngspice reported on $name: $line"
             }
         }
-        if {![regexp {cpu ([0-9.]+) ([0-9.]+)} [expect_file $name.time] -> user system]} {
-            error "model_params: no CPU time for $name"
-        }
-        set cpu [expr {$cpu + $user + $system}]
+        if {!$timed} { error "model_params: no CPU time for $name" }
     } finally {
         cd $here
     }
@@ -534,8 +554,11 @@ proc model_params::measure {dir {conditions ""}} {
     variable adder_v1
     variable adder_v2
     variable charge_conditions
+    variable charge_rerun
     variable cpu
+    variable reruns
     set cpu 0.0
+    set reruns {}
     if {$conditions ne ""} { set charge_conditions $conditions }
     set header  [env SIGNOFF_HEADER]
     set netlist [env SIGNOFF_NETLIST]
@@ -604,7 +627,7 @@ proc model_params::measure {dir {conditions ""}} {
         lassign $condition temperature vdd code
         set run [file join $dir charge_$index]
         file mkdir $run
-        simulate $run charge_balance [charge_deck $header $netlist $temperature $vdd $code]
+        simulate $run charge_balance [charge_deck $header $netlist $temperature $vdd $code] $charge_rerun
         foreach step [charge_steps [file join $run charge_balance.dat] $cv $cs $cint $gain] {
             lappend points [concat $temperature $step]
         }
@@ -624,6 +647,11 @@ proc model_params::measure {dir {conditions ""}} {
     dict set params adder_v1 $adder_v1
     dict set params adder_v2 $adder_v2
     dict set params cmp_offset 0.0
+    foreach item $reruns {
+        lassign $item where name stop
+        puts "model_params: $name in [file tail $where] stopped with 'timestep too small' at $stop s and was run again with '$charge_rerun'"
+    }
+    lappend report [list charge_reruns [llength $reruns] %d]
     lappend report [list params_cpu_s $cpu %.1f]
     return [list $params $report]
 }

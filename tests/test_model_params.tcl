@@ -194,6 +194,70 @@ test ota-out-of-range {an OTA far from its operating point fails} -body {
     model_params::read_ota "ota 5000 1e-3 0.5 0.0\n"
 } -returnCodes error -match glob -result {*operating point out of range*}
 
+#--- rerun after a stop --------------------------------------------------------------
+# A stand-in ngspice on PATH: it stops like ngspice with 'timestep too small'
+# unless the deck holds the rerun's options, and fails otherwise when the
+# deck says so.
+proc fake_ngspice {} {
+    set bin [file join $::scratch bin]
+    file mkdir $bin
+    set script [file join $bin ngspice]
+    model::write_text $script [join {
+        {#!/bin/sh}
+        {deck=$2}
+        {if grep -q 'other failure' "$deck"; then echo 'Error: no such vector'; exit 1; fi}
+        {if grep -q 'reltol=1e-3' "$deck" && ! grep -q 'stops always' "$deck"; then echo 'run done'; exit 0; fi}
+        {echo 'doAnalyses: TRAN:  Timestep too small; time = 2.30795e-06, timestep = 2.5e-20: trouble with xfe.xqa1'}
+        {exit 1}
+    } \n]\n
+    file attributes $script -permissions 0755
+    return $bin
+}
+
+proc with_fake {body} {
+    set saved [list $::env(PATH) [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}]]
+    set ::env(PATH) "[fake_ngspice]:$::env(PATH)"
+    set ::env(SIGNOFF_HEADER) [file join $::scratch header.spice]
+    set model_params::reruns {}
+    try { uplevel 1 $body } finally { lassign $saved ::env(PATH) ::env(SIGNOFF_HEADER) }
+}
+
+test rerun-after-stop {a stopped run is run again once with the rerun options} -body {
+    with_fake {
+        set dir [file join $scratch rerun1]
+        file mkdir $dir
+        set log [model_params::simulate $dir deck "title\nv1 a 0 1\n.end\n" $model_params::charge_rerun]
+        list [string trim $log] [llength $model_params::reruns] [lindex $model_params::reruns 0 2] \
+            [string match "*\n$model_params::charge_rerun\n.end\n" [model::read_text [file join $dir deck.sp]]]
+    }
+} -result {{run done} 1 2.30795e-06 1}
+
+test rerun-stops-again {a run that stops again fails} -body {
+    with_fake {
+        set dir [file join $scratch rerun2]
+        file mkdir $dir
+        model_params::simulate $dir deck "title\n* stops always\n.end\n" $model_params::charge_rerun
+    }
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test rerun-other-error {another failure is not run again} -body {
+    with_fake {
+        set dir [file join $scratch rerun3]
+        file mkdir $dir
+        catch {model_params::simulate $dir deck "title\n* other failure\n.end\n" $model_params::charge_rerun} message
+        list [llength $model_params::reruns] [string match "*no such vector*" $message]
+    }
+} -result {0 1}
+
+test no-rerun-without-options {without rerun options a stop fails at once} -body {
+    with_fake {
+        set dir [file join $scratch rerun4]
+        file mkdir $dir
+        catch {model_params::simulate $dir deck "title\n.end\n"} message
+        list [llength $model_params::reruns] [string match "*Timestep too small*" $message]
+    }
+} -result {0 1}
+
 foreach file [glob -nocomplain -directory $scratch *] { file delete -force $file }
 cleanupTests
 file delete -force $scratch
