@@ -2,13 +2,14 @@ giatherm charge_balance: first-integrator steps under a fixed bitstream, both sw
 *-------------------------------------------------------------------------------
 * charge_balance.sp  charge ratio of the first integrator against its front end
 *-------------------------------------------------------------------------------
-* The comparator is left out: bs comes from the bench, so the run needs no
-* time-step grid. Figures come from benches/post/charge_balance.tcl, which
-* reads charge_balance.dat.
+* The comparator is left out: bs comes from the bench. Figures come from
+* benches/post/charge_balance.tcl, which reads charge_balance.dat.
 
-* reltol 1e-2 reads the mean of the two halves 6e-5 above reltol 1e-4 at
-* typical, and each half within 1e-3; reltol 1e-3 reads both within 6e-5 and
-* takes 2.4 times as long (60 s on one thread).
+* reltol 1e-2 alone read each swap half up to 1e-3 from reltol 1e-4, because
+* its error is made in the steps across the clk edges. With breakpoints every
+* 0.2 ns over the 2 ns after each edge (vgrid) and a 5 ns maximum step, both
+* halves and their mean read within 6e-6 of reltol 1e-4, in fewer iterations
+* than without the grid.
 .options method=gear reltol=1e-2 klu
 
 .include cells/int1_core.spice
@@ -30,6 +31,12 @@ cref   iref  0     1p
 * clk starts high, falls at 300 ns and every 400 ns. rst is released 10 ns
 * before the first falling edge, swap changes on the rising edge before step 7.
 vclk   clks  0     pwl(0 {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd} 700n {vdd} 701n 0 900n 0) r=500n
+vgrid  grid  0     pwl(0 0 300n 0 300.2n 0 300.4n 0 300.6n 0 300.8n 0 301n 0 301.2n 0
++                  301.4n 0 301.6n 0 301.8n 0 302n 0 500n 0 500.2n 0 500.4n 0 500.6n 0
++                  500.8n 0 501n 0 501.2n 0 501.4n 0 501.6n 0 501.8n 0 502n 0 700n 0
++                  700.2n 0 700.4n 0 700.6n 0 700.8n 0 701n 0 701.2n 0 701.4n 0
++                  701.6n 0 701.8n 0 702n 0 900n 0) r=500n
+rgrid  grid  0     1k
 rclk   clks  clk   100
 vrst   rsts  0     pwl(0 {vdd} 290n {vdd} 291n 0)
 rrst   rsts  rst   1k
@@ -92,7 +99,7 @@ baid2  0     xi2.cmfb  i = {time > 0 ? 0 : 1e-6 * ((v(v2p) + v(v2n)) / 2 + v(xi2
 
 .control
 save v(vdd) v(clk) v(bs) v(swq) v(v1p) v(v1n) v(vbe_l) v(vbe_h)
-tran 2n 5.51u
+tran 5n 5.51u
 rusage all
 
 *--- one row a clk falling edge -------------------------------------------------
