@@ -881,6 +881,13 @@ in the circuit or bench. Figures name the simulation that showed them.
    less accurate. The deck keeps gear at reltol 1e-2 and the row stands in
    signoff/pending.
 
+   Since every tolerance tried only moved the stops, the model's command now
+   runs a charge-balance deck that stops with 'timestep too small' once more
+   with gear at reltol 1e-3 added, which ran through in each stopped case
+   tried, and fails if that run stops too. It prints charge_reruns and names
+   each rerun with the time of its stop. The charge-balance bench itself
+   (one deck at each corner's own temperature) has no such second run.
+
 8.6 Swap halves of the channel wider apart than the model's
    channel_model at fast_hot and slow_cold (no mismatch, 27 C, 2026-12-25)
    gave the charge balance of the first integrator's steps in each swap half
@@ -894,10 +901,39 @@ in the circuit or bench. Figures name the simulation that showed them.
    slow_cold  0.476367, 0.472418  0.476355, 0.471925  0.000493
    =========  ==================  ==================  ==============
 
-   At fast_hot the channel's halves lie 0.0059 apart against the deck's
-   0.0008, while the means of the halves agree within 2.5e-4 (about 0.16 C).
-   The deck's fixed bit pattern and its short run after the swap are the
-   likely difference. The per-half row is missed at fast_hot. Not fixed yet.
+   The cause is the deck's tolerance, not the circuit. Runs of the typical
+   deck by ngspice on one thread (the deck as written by signoff sim, one
+   change each, 2026-12-25), against the channel's halves at typical
+   (0.479640 and 0.474821, trap at reltol 1e-3 with the clock's grid; fitted
+   over cycles 1 to 20, 8 to 40, 40 to 80 and 80 to 127 of the low half they
+   read 0.479635 to 0.479640, so the half does not drift):
+
+   ============================================  ==================  ==========
+   deck                                          low, high           iterations
+   ============================================  ==================  ==========
+   gear 1e-2, 2 ns step (the deck as it was)     0.478759, 0.475903  9894
+   the same, bits alternating 1 0                0.478593, 0.475939
+   the same, comparator on the int2 outputs      0.478760, 0.475902
+   the same, 30 cycles more before the counted   0.478730, 0.475918
+   gear 1e-4, 2 ns step                          0.479600, 0.474826  44466
+   gear 1e-2, 0.2 ns breakpoints over 2 ns       0.479594, 0.474822  9432
+   after each clk edge, 5 ns step (the deck now)
+   the same with a 2 ns step                     0.479598, 0.474826  12413
+   the same with a 10 ns step                    0.479615, 0.474836  8602
+   ============================================  ==================  ==========
+
+   Neither the bit pattern, nor the comparator's kickback, nor a longer start
+   moves the halves; reltol 1e-2 without the grid reads each half about 9e-4
+   toward the other, while their mean stays within 1.2e-4. The deck now
+   takes the grid and the 5 ns step. A fit of the channel's steps with a term
+   for the previous bit left it below 6 uV of the 55 to 60 mV steps, so the
+   model needs no memory term.
+
+   On the new deck the charge-balance row reads 0.00081 at typical, 0.000665
+   at slow_cold and 0.000858 at fast_hot (signoff sim, 2026-12-25), against
+   0.00093, 0.00047 and 0.00101 before: the met slow_cold figure of the old
+   deck came from its tolerance.
+
 9. Run time
 ===========
 
