@@ -59,6 +59,8 @@ cbsb   bs_b  0     20f
 save v(clk) v(rst) v(swap) v(bs) i(vsup) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p)
 + v(xdut.v2n) v(xdut.xi1.sump) v(xdut.xi1.sumn)
 tran 20n 108.4u uic
+* time points, Newton iterations and CPU time in the log
+rusage all
 let clk   = v(clk)
 let rst   = v(rst)
 let swap  = v(swap)

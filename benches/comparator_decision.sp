@@ -71,6 +71,8 @@ end
 
 save vdd_blk strobe p2 bs bs_b i(Vdd)
 tran 20p 3700n
+* time points, Newton iterations and CPU time in the log
+rusage all
 let half = v(vdd_blk)[0]/2
 
 * bs is checked 5 ns before clk falls. In cycles 0 and 8 rst is high, so q is

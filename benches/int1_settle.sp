@@ -64,6 +64,8 @@ cstb   strobe 0    50f
 .control
 save v(p2) v(v1p) v(v1n)
 tran 2n 6u uic
+* time points, Newton iterations and CPU time in the log
+rusage all
 let p2  = v(p2)
 let v1d = v(v1p) - v(v1n)
 set wr_singlescale

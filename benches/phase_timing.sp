@@ -44,6 +44,8 @@ end
 
 save vdd_pg p1 p1d p2 p2d strobe i(Vdd)
 tran 20p 1300n
+* time points, Newton iterations and CPU time in the log
+rusage all
 let half = v(vdd_pg)[0]/2
 
 * third cycle, clk falls at 700 ns and rises at 900 ns
