@@ -993,3 +993,34 @@ in the circuit or bench. Figures name the simulation that showed them.
    signoff/giatherm.toml channel --corner typical,slow_cold,fast_hot
    --samples 0`, 2026-12-25): mean 0.476563 (26.77 C) at typical, 0.371094
    (-42.42 C) at slow_cold and 0.566406 (85.72 C) at fast_hot.
+
+9.2 Tolerance levers on the whole channel
+   Each lever below was run once on the channel deck at typical, as signoff
+   sim writes it, with one change, by ngspice on one thread beside six to
+   eight other runs (2026-12-25). The trap run with the clock's grid is the
+   bench as it stands.
+
+   ================================================  ==========================================
+   method, grid and option                           result
+   ================================================  ==========================================
+   trap 1e-3, clock grid, abstol 1e-10               finished, 83296 points, 336696 iterations,
+                                                     975 s; the same bitstream as the bench
+   trap 1e-3, no grid, abstol 1e-10                  stopped at 107.207 us after 865 s
+                                                     (37447 points, 516850 iterations)
+   gear 1e-3, no grid, abstol 1e-10                  stopped at 16.0065 us
+   the same with itl4 = 50                           the same iterations and stop: ngspice
+                                                     raises any limit under 100 to 100
+   the same with chgtol 1e-13, or trtol 10           stopped at 10.0067 us, or stopped
+   gear 1e-2, clock grid                             stopped at 52.402 us (2.55 s a cycle
+                                                     against 3.6)
+   gear 3e-3, clock grid                             finished, 79990 points, 330360
+                                                     iterations, 945 s
+   ================================================  ==========================================
+
+   Every stop was 6.5 to 8 ns after a clk rising edge, as p1 rises, with the
+   step cut to 2.5e-20 s by Newton failures (1111 to 1248 iterations at the
+   last time point) and npn xfe.xqa1 named. Without the grid each time point
+   takes more iterations, so the run costs about the same as with it; with
+   the grid the points set the cost, whatever the method or tolerance. No
+   tolerance lever was found for the whole-channel runs, which stay at about
+   15 CPU-minutes each.
