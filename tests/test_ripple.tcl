@@ -10,15 +10,23 @@ source [file join $root benches post ripple.tcl]
 
 # 20 cycles of 400 ns, clk high first. Bits alternate 0 1 from cycle 0; the
 # p2 of a cycle moves v1d by +10 mV for bit 0 and -12 mV for bit 1, plus
-# extra(k) in cycle k. Ripple of the given swing starts at 4.96 us.
-proc record {extra swing {with_ripple 1}} {
+# extra(k) in cycle k. Ripple of the given swing starts at 4.96 us. bs takes
+# each cycle's bit delay seconds after the cycle starts, as the comparator's
+# output does some ns after the strobe.
+proc record {extra swing {with_ripple 1} {delay 0}} {
     set names {time clk bs v1d ripple}
     foreach name $names { set col($name) {} }
     set v 0.0
+    set times {0 1e-9 150e-9 200e-9 201e-9 300e-9 399e-9}
+    set levels {0 1.2 1.2 1.2 0 0 0}
+    if {$delay > 0} {
+        set times [linsert $times 2 $delay]
+        set levels [linsert $levels 2 1.2]
+    }
     for {set k 0} {$k < 20} {incr k} {
         set t0 [expr {$k * 400e-9}]
         set bit [expr {$k % 2}]
-        foreach {dt clk} {0 0 1e-9 1.2 150e-9 1.2 200e-9 1.2 201e-9 0 300e-9 0 399e-9 0} {
+        foreach dt $times clk $levels {
             set t [expr {$t0 + $dt}]
             if {$dt == 300e-9} {
                 set v [expr {$v + ($bit ? -0.012 : 0.010)}]
@@ -26,9 +34,11 @@ proc record {extra swing {with_ripple 1}} {
             }
             set r 0.0
             if {$with_ripple && $t >= 4.96e-6} { set r [expr {($k % 2 ? 0.5 : -0.5) * $swing}] }
+            set level $bit
+            if {$dt < $delay && $k > 0} { set level [expr {1 - $bit}] }
             lappend col(time) $t
             lappend col(clk) $clk
-            lappend col(bs) [expr {$bit ? 1.2 : 0.0}]
+            lappend col(bs) [expr {$level ? 1.2 : 0.0}]
             lappend col(v1d) $v
             lappend col(ripple) $r
         }
@@ -42,6 +52,16 @@ test ripple-known {0.5 mV in one sample is 40 dB} -body {
     lassign [ripple::measure [record {14 0.0005} 0.05] 1.2] worst spread count
     list [format %.1f [expr {$worst * 1e6}]] [format %.2f [expr {20 * log10(0.05 / $worst)}]] $count
 } -result {500.0 40.00 7}
+
+test ripple-late-bit {bs settling 10 ns after the clk rise reads the same} -body {
+    set d [record {14 0.0005} 0.05 1 10e-9]
+    set bs [dict get $d bs]
+    set t [dict get $d time]
+    # cycle 5 (bit 1) still carries bit 0 at the clk rise
+    set before [wave::at $t $bs [expr {5 * 400e-9 + 1e-9}]]
+    lassign [ripple::measure $d 1.2] worst spread count
+    list $before [format %.1f [expr {$worst * 1e6}]] $count
+} -result {0.0 500.0 7}
 
 test ripple-order {the worse sample is found in either order} -body {
     lassign [ripple::measure [record {13 0.0001 16 -0.0005} 0.05] 1.2] a
@@ -143,5 +163,18 @@ test ripple-bench-end {the bench's transient ends where its stimulus says} -body
     regexp -line {transient ends at ([0-9.]+) us} $stim -> stated
     expr {$stop == $stated}
 } -result 1
+
+test ripple-bench-bitstream {the bench takes bs from the comparator and has no ideal element} -body {
+    set fh [open [file join $root benches ripple.sp]]; set deck [read $fh]; close $fh
+    set fh [open [file join $root cells giatherm.spice]]; set top [read $fh]; close $fh
+    regexp -line {^xcmp\s+(.*)\s+comparator$} $top -> ports
+    set ports [string map {vss 0} [regsub -all {\s+} [string trim $ports] " "]]
+    # the netlist between the title line and the control block
+    set ideal {}
+    foreach line [lrange [split [lindex [split [string map {.control \x01} $deck] \x01] 0] \n] 1 end] {
+        if {[regexp -nocase {^[befghsw]} $line] || [regexp -nocase {^\.model} $line]} { lappend ideal [lindex $line 0] }
+    }
+    list [regexp -line "^xcmp\\s+[join $ports {\s+}]\\s+comparator$" $deck] $ideal
+} -result {1 {}}
 
 cleanupTests
