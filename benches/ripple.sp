@@ -11,8 +11,8 @@ giatherm ripple: 50 mV, 1 MHz square supply ripple through 10 ohm at every phase
 * written by scripts/gen_ripple.tcl. Figures: benches/post/ripple.tcl.
 *
 * Gear at reltol 1e-3 with KLU; this line comes after the configuration's
-* reltol 1e-4 and wins. Trap stopped with 'timestep too small' a few ns after
-* a clk edge (doc/failures.rst 7.7 and 7.8).
+* reltol 1e-4 and wins. Trap, and gear at reltol 2e-3, stopped with 'timestep
+* too small' within a few ns of a clk edge (doc/failures.rst 7.8).
 .options method=gear reltol=1e-3 klu
 
 .include cells/int1_core.spice

@@ -748,6 +748,104 @@ in the circuit or bench. Figures name the simulation that showed them.
    (53.99 dB at worst). The bench keeps gear at reltol 1e-3; the row stands
    in signoff/pending until every run goes through. Not fixed yet.
 
+7.8 The ripple bench on the transistor comparator
+   The ripple bench now takes bs and bs_b from the comparator of the macro
+   (cells/comparator.spice), driven by the second integrator's outputs cmpp
+   and cmpn and strobed by the phase generator, with the same instance and
+   the same 20 fF loads on bs and bs_b as the whole channel. The ideal
+   first-order loop of 7.5 (a VCVS on v1, a tracking switch, a hold
+   capacitor and two ideal switches) and the 50 fF load on the strobe are
+   gone, and swap stays low. The modulator's second-order loop keeps v1
+   bounded at every corner. Over the 18 runs below, v1d at the early sample
+   stayed within -88 and +72 mV from 2.3 us on, and bs settled 1.4 to 9.3 ns
+   after each clk rise (2.1 to 2.9 ns at typical, 5.4 to 9.3 ns at
+   slow_cold), long before the p2 in which the post script reads it. The
+   post script is unchanged, and a test now covers a bit that settles 10 ns
+   after the rise.
+
+   Two other changes came with the comparator:
+
+   * Reset. rst is released 10 ns before the clk fall at 2.2 us instead of
+     on the rising edge at 2 us, so the first strobe follows an integration
+     (4.2). The reference still takes the 2 us before the ripple at 8.2 us.
+   * Time-step grid. The clock carries the channel bench's grid (0.2 ns over
+     the 2 ns after every clk edge and 0.5 ns from 2 to 14 ns after each
+     rising edge, 4.5 and 9.1) beside the bench's own breakpoints every
+     0.5 ns from 5 to 11 ns after each falling edge and every 5 ns through
+     the supply ramp.
+
+   Variants were run once each on the deck of typical sample 2 (ngspice on
+   one thread, 2026-12-25, beside two to eight other runs). CPU seconds are
+   given only for runs made at about the same load. The breakpoints after the
+   rising edge are needed, but their spacing costs little, because the
+   circuit takes short steps there anyway:
+
+   ==============================================  ==========================================
+   variant                                         result
+   ==============================================  ==========================================
+   gear, reltol 1e-3, both grids (the bench)       57.04 dB (70.28 uV); 19637 points
+                                                   accepted, 2284 rejected, 79759
+                                                   iterations, 220 CPU s
+   the same without the 0.2 ns window after        57.10 dB; 18167, 2602, 78844
+   the falling edge
+   the same, also with 1 ns steps from 2 to        57.11 dB; 16410, 2820, 77129
+   14 ns after the rising edge
+   no breakpoints after the rising edge (the       stopped at 8.80675 us, 6.75 ns after a
+   old bench's grid)                               clk rise ('timestep too small' at npn
+                                                   xfe.xqa1)
+   trap, reltol 1e-3, both grids                   stopped at 10.6038 us, 3.8 ns after a
+                                                   clk fall (the same message)
+   maximum step 40 ns instead of 20 ns             54.69 dB (92.18 uV); 19383, 2301, 79313
+   reltol 2e-3, both grids                         57.20 dB (69.01 uV); 17190, 1414, 66915,
+                                                   187 CPU s
+   the old bench with its ideal loop               57.54 dB (66.37 uV); 13624, 3315, 72106,
+                                                   176 CPU s
+   ==============================================  ==========================================
+
+   The maximum step moves the figure by 22 uV, so the bench keeps 20 ns.
+   reltol 2e-3 saved 16 % of the iterations and read 1.3 to 2.6 uV below
+   1e-3 in the first three typical samples, but over the 18 runs typical
+   sample 5 stopped at 3.20226 us, 2.3 ns after a clk rise ('timestep too
+   small' at npn xfe.xqa1), and that set was stopped there. The bench keeps
+   gear at reltol 1e-3.
+
+   All 18 runs of the bench went through with no stop and met the row at
+   every corner (`signoff sim -j 3 --out build/signoff/ripB
+   signoff/giatherm.toml ripple --corner typical,slow_cold,fast_hot
+   --samples 6`, after `make layout`, 2026-12-25). The deck of slow_cold
+   sample 6 on the old bench, rerun on the same tree, still stopped at
+   2.80795 us, 8 ns after a clk rise and inside the new grid's window; on
+   the new bench it ran through. The figures in dB are given in the
+   following table:
+
+   =========  =====  =====  =====  =====  =====  =====  =============================
+   corner     1      2      3      4      5      6      worst
+   =========  =====  =====  =====  =====  =====  =====  =============================
+   typical    54.23  57.04  57.94  58.02  56.66  57.10  54.23, sample 1 (97.1 uV)
+   slow_cold  54.73  55.33  55.76  56.60  54.08  54.24  54.08, sample 5 (98.9 uV)
+   fast_hot   54.05  55.53  55.70  57.41  56.18  54.53  54.05, sample 1 (99.1 uV)
+   =========  =====  =====  =====  =====  =====  =====  =============================
+
+   The worst run is 9.05 dB above the limit, and the stretch goal (60 dB) is
+   missed in all 18. The clean increments spread by 2.3 to 28.0 uV. On the
+   same decks the old bench read 57.54 dB (typical sample 2) and 56.94 dB
+   (fast_hot sample 1), so the modulator's own loop takes up to 2.9 dB from
+   the figure. The ideal loop held v1 within one step of zero.
+
+   Cost. A run took 19.2 to 19.8 thousand accepted points, 2.2 to 2.7
+   thousand rejected and 77.8 to 82.0 thousand Newton iterations, 1.43
+   million in all against 1.27 million on the old bench (7.5). ngspice's
+   analysis time was 218 to 280 s a run, with three of these runs and
+   three to eight others on the eight cores. Run side by side on the same
+   deck, the new bench took 1.25 to 1.33 times the CPU time of the old one
+   (typical sample 2: 220 against 176 s, fast_hot sample 1: 229 against
+   172 s), because it has more time points and 61 more MOS instances to
+   evaluate at each iteration. Scaled from the old bench's 2.7 CPU-minutes
+   (7.5), a run costs about 3.4 to 3.6 CPU-minutes and the 18 about 61 to
+   65, against about 3 a run in the CI budget (signoff/pending). No lever
+   tried here brings it down without a stop or a moved figure. Not fixed
+   yet.
+
 8. Model and trim
 =================
 
