@@ -24,7 +24,8 @@
 # runs at reltol 1e-3 stopped there with 'timestep too small'.
 # The time-step grid is the channel bench's (benches/clock.inc), which keeps
 # steps short through the phase generator's edges and the comparator's
-# regeneration, plus a breakpoint every 0.5 ns from 5 to 11 ns after each
+# regeneration (without it a run stopped 6.75 ns after a rising edge), plus
+# a breakpoint every 0.5 ns from 5 to 11 ns after each
 # falling edge, where p2 rises and the gating of the integrating switches
 # changes. Runs at reltol 1e-3 stopped there with 'timestep too small'. The
 # same source holds a breakpoint every ramp_step through the supply ramp: at
