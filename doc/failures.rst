@@ -846,6 +846,20 @@ in the circuit or bench. Figures name the simulation that showed them.
    tried here brings it down without a stop or a moved figure. Not fixed
    yet.
 
+7.9 A ripple bench from the operating point
+   To save the 8 us of warm-up after the supply ramp, the bench was run from
+   its operating point (clk high, rst asserted, the phase generator's nodes
+   set as in p1 and the CMFB nodes aided at time zero as in the
+   charge-balance deck), with rst released at 690 ns, the clean reference
+   from 2.5 to 4.5 us and the same five segments after it, 14.7 us in all.
+   At typical, samples 1 to 3 (signoff sim, 2026-12-25) read 55.56, 55.16
+   and 52.82 dB against 54.23, 57.04 and 57.94 dB from the ramp, with the
+   reference's spread at 13.0, 1.4 and 12.5 uV, and took 66 thousand
+   iterations a run against 80 thousand. Sample 3's worst error doubled
+   (114 against 63 uV), so the slow nodes that the ramp leaves 8 us to
+   settle are not at their switching steady state at the operating point
+   either. The bench keeps the ramp.
+
 8. Model and trim
 =================
 
