@@ -739,7 +739,7 @@ in the circuit or bench. Figures name the simulation that showed them.
    In the CI run of 2026-12-25 on a fresh clone (commit 5a32265), 17 of the
    18 ripple runs met the row, from 53.32 dB (slow_cold sample 3) to
    58.51 dB, and slow_cold sample 6 stopped with 'timestep too small' at npn
-   xfe.xqa1 at 2.81 us, during the supply ramp, so the row was not measured.
+   xfe.xqa1 at 2.81 us, 8 ns after a clk rise, so the row was not measured.
    That run's deck rerun by ngspice with one option changed, the same day:
    gear at reltol 1e-4 ran through (54.82 dB, 287 s) and trap at reltol
    1e-3 ran through (54.04 dB, 98 s). Trap over all 18 runs (`signoff sim -j
