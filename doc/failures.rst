@@ -898,6 +898,94 @@ in the circuit or bench. Figures name the simulation that showed them.
    0.0008, while the means of the halves agree within 2.5e-4 (about 0.16 C).
    The deck's fixed bit pattern and its short run after the swap are the
    likely difference. The per-half row is missed at fast_hot. Not fixed yet.
+
+8.7 Integrating capacitors flipped with the swap
+   The residue of 8.2 is removed in the circuit. The two Cint groups of the
+   first integrator change places with swq, each keeping its charge and its
+   orientation: group a runs from sump to outn with swq low and from sumn to
+   outp with swq high, and group b the other way round. The physical v1 then
+   changes sign at the swap together with the loop's inversion, the state in
+   the loop's sense is continuous, and the count carries -v1(N)/(c - a). swq
+   changes only in p1, while the integrator holds. Cint2 of the second
+   integrator flips the same way, so v2 also keeps its sign in the loop's
+   sense. The switches are listed below.
+
+   ==================  ==========================  ============================
+   devices             size                        connects
+   ==================  ==========================  ============================
+   xf_s1 to xf_s4      NMOS 4u                     Cint top plates, sump, sumn
+   xf_o1 to xf_o4      TG 8u/16u, two fingers      Cint bottom plates, outp,
+                                                   outn
+   xn_k1 to xn_f4      NOR pair, 0.5u/1u           enables keep and flip
+   int2 xf_s, xf_o     NMOS 1u, TG 4u/8u           Cint2 plates, sum2p/n, v2p/n
+   ==================  ==========================  ============================
+
+   The summing-node ends break before they make. keep falls from the swap
+   latch's own node lx, ahead of swq, and flip rises only after swqb has
+   fallen, so both top plates float while the output ends change over and no
+   overlap there can share the two groups' charge. The PMOS of every output
+   TG sits in a well on vcm_out. A first cut with 4u/8u TGs and their wells
+   on vdd reached 19 kohm near vdd/2 at slow_cold (DC sweep of one TG at ss,
+   1.08 V, -40 C), which took int1_loop's differential margin at slow_cold to
+   65.5 deg. The present TGs reach at most 2.9 kohm there. The second
+   integrator's flip is gated from swq and swqb directly, since v2 holds no
+   count. Benches that keep swap low, or drive a fixed bitstream, use int2,
+   which holds Cint2 in its swq-low place; giatherm uses int2_flip.
+
+   Layout coupling to a plate that flips with swq enters both halves with
+   the same sign, where the same coupling to an output changed sign with the
+   swap and cancelled. An earlier layout read a charge-balance error of
+   0.00135 at slow_cold with the halves only 0.0006 apart. Rerunning that
+   deck on its own extracted netlist with groups of coupling capacitors
+   removed gave 1.9e-5 without any coupling between signal nets, and 6.6e-4
+   without the 1.3 fF from p2b to ib_out in the core channel, a track that
+   v1p held before. Cint's output plates now run inside the outputs, around
+   cmfb, the outputs rather than the plates run beside dip and vbe_l in the
+   switch leaf, and vcm_out and the enables keep off vin.
+
+   The figures below were run on 2026-12-25 with `make layout`, `signoff run
+   signoff/int1_core.toml`, `signoff sim -j 2 --out build/signoff/flipA
+   signoff/giatherm.toml int1_loop int2_loop int1_settle ota_ac
+   charge_balance --corner typical,slow_cold,fast_hot` and `signoff sim --out
+   build/signoff/flipC signoff/giatherm.toml channel --corner typical`. The
+   figures before the change are those of the CI run of 2026-12-25. Each
+   entry after the change gives typical, slow_cold and fast_hot. The drawn
+   core's sign-off passed DRC, LVS, extraction, area, settling and its
+   planted open Cint unit, and the project's rule script found nothing.
+
+   ===============================  ======================  ======================
+   figure                           before                  with the flip
+   ===============================  ======================  ======================
+   int1_core area, um2              27380                   29685
+   int1_settle extracted, ns        126.23 to 131.16        142.18, 118.35, 145.19
+   int1_loop differential, deg      86.117 to 88.884        86.06, 82.67, 87.00
+   int1_loop common mode, deg       88.305 to 91.848        91.88, 89.93, 91.42
+   int2_loop differential, deg      82.427 to 87.811        82.91, 82.07, 82.64
+   ota_ac gain, dB                  73.608 to 74.546        74.13, 74.55, 73.61
+   charge_balance mu_error          0.00093, 0.00047,       0.00078, 0.00071,
+                                    0.00101                 0.00068
+   channel reading error, typical   3.003 C                 0.467 C
+   channel swap halves apart        0.0078                  0
+   ===============================  ======================  ======================
+
+   The channel at typical counted 122 ones (61 in each half) and read
+   26.533 C, at 131.17 uA. A count is about 2.5 C, so the smaller error is
+   one count in one run, not a measure of the residue. In the clk rise at
+   57.2 us, where swap rises, v1 went from +25.95 to -26.41 mV and v2 from
+   +18.26 to -19.03 mV, both within p1. The next p2 took v1 to -81.6 mV,
+   since its bit was latched before the swap and is inverted by the
+   comparator's sense as soon as swq rises: the state keeps its sign in the
+   loop's sense, but that one bit does not. The largest v1 was 95.5 mV
+   before the swap and 98.4 mV after it. With Cint2 not flipped, the same
+   run gave the same count, and v2 reached 86.3 mV after the swap against
+   45.7 mV with the flip. The comparator still inverts its sense at swq,
+   and a sense taken at the strobe would remove the inverted bit.
+
+   The real-number model still negates v1 and v2 at the swap, so model_error
+   still reports the residue of 8.2, and `make generated` fits a scaling of
+   650.3478 and 283.3268 on the changed core against the 649.2198 and
+   282.8608 of the committed one.
+
 9. Run time
 ===========
 
