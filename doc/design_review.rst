@@ -239,10 +239,14 @@ failing case, its fix and the test or run that covers it now.
        85 C and the three supplies is 0.21 to 0.28 C, against 0.09 to
        0.11 C with swap held low. In the CI run of 2026-12-25 the residue
        took up to 0.24 C of the error after trim over the mismatch samples
-       (0.14 C at typical without mismatch), above the 0.2 C at which the
-       swap must keep the first integrator's state sign (the first OTA
-       chopped with swq, the npn swap kept). That change is not made yet
-       and stands in signoff/pending.
+       (0.14 C at typical without mismatch), above 0.2 C. Chopping the first
+       OTA alone would have kept the state's sign but given up the swap's
+       cancellation of the drawn core's input-side asymmetries (its halves
+       differ by about 0.005 in charge ratio), so both integrators' feedback
+       capacitors now flip with swq instead (doc/failures.rst 8.7, section 4
+       below). On the model at typical the largest residue fell from 0.233
+       to 0.090 C, the same as with swap held low, and its share of the
+       error after trim from 0.147 to 0.056 C.
      - model_error prints the residue's share of the error after trim
        (residue_share_c) and the largest residue with the swap as built and
        with it held low (residue_largest_c, residue_largest_no_swap_c) at
@@ -284,7 +288,76 @@ failing case, its fix and the test or run that covers it now.
        60 and 80 ns before a clk falling edge, which put edges at every
        20 ns of the cycle (doc/failures.rst 7.5). The earlier circuit gives
        46.66 dB on it at slow_cold sample 3, the present one 58.06 dB.
-     - The ripple row at every corner and mismatch sample: in the CI run
-       of 2026-12-25, 17 of 18 runs met it (53.32 dB at worst) and one
-       stopped with 'timestep too small' (doc/failures.rst 7.7), so the row
-       stands in signoff/pending.
+     - The ripple row at every corner and mismatch sample. The bench now
+       takes its bitstream from the transistor comparator in place of an
+       ideal first-order loop, and all 18 runs met the row, 54.05 dB at
+       worst (doc/failures.rst 7.8).
+
+4. Reading of the flipped integrating capacitors
+================================================
+
+The swap now also flips both integrators' feedback capacitors (T3). The
+changed scheme was read for faults at the swap and at reset, on the
+schematics of int1_switches and int2_network and the channel runs of
+doc/failures.rst 8.7. The table lists what the reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 24 25
+
+   * - id
+     - case
+     - severity
+     - finding
+     - covered by
+   * - F1
+     - Both summing-node ends of Cint closed at once would share the two
+       groups' charge.
+     - high
+     - keep and flip are a NOR pair fed by lx and swqb, and swqb is the
+       complement of lx two gates later. keep opens before flip closes in
+       either direction, and no steady state has both closed or both open,
+       at power-up too, since the pair follows lx. During the break both top
+       plates float, so the output TGs' overlap cannot move charge.
+     - The channel at the three corners (the swap at 57.2 us), doc/failures.rst
+       8.7.
+   * - F2
+     - The bit decided at the strobe before the swap is inverted as soon as
+       swq rises, so the first p2 after the swap takes the wrong branch.
+     - low
+     - One step of about 116 mV at each swap. v1 reached -81.6 mV there
+       against 98 mV at its peak, and the count keeps its exact balance and
+       its residue of -v1(N)/(c - a). Taking the comparator's sense at the
+       strobe would remove it; not done.
+     - The model does the same (bs follows swq at once); channel_model
+       compares both.
+   * - F3
+     - Reset while Cint is flipped.
+     - low
+     - rst shorts the outputs and ties the summing nodes to vcm_in, and each
+       Cint group lies between a summing node and an output in either state,
+       so reset clears it. A swap edge during reset is cleared with it.
+     - The channel and start-up benches release rst with swap low; the
+       charge-balance deck runs both swap states.
+   * - F4
+     - The output TGs' PMOS wells sit on vcm_out, so their junctions are
+       forward-biased whenever v1 or v2 stands above vcm_out, by up to the
+       output swing in operation and by more while vcm_out charges at
+       power-up.
+     - medium
+     - In operation the bias is at most about 0.25 V. At power-up the wells
+       pull on vcm_out through its divider; the start-up bench covers the
+       ramp with every capacitor discharged.
+     - The startup row at the three corners; the project's rule script
+       counts latch-up spacing on the drawn core.
+   * - F5
+     - Cint2's flip switches take swq and swqb without break-before-make.
+     - low
+     - An overlap moves only v2, which holds no count; the loop absorbs it.
+       v2 went from +18.26 to -19.03 mV at the swap in the typical channel.
+     - The channel at the three corners.
+   * - F6
+     - The drawn core grew to 29685 um2 against 30000.
+     - medium
+     - One per cent of the area is left for any later change to the core.
+     - The core_area row of the drawn core's sign-off.
