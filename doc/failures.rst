@@ -947,7 +947,9 @@ in the circuit or bench. Figures name the simulation that showed them.
    signoff/int1_core.toml`, `signoff sim -j 2 --out build/signoff/flipA
    signoff/giatherm.toml int1_loop int2_loop int1_settle ota_ac
    charge_balance --corner typical,slow_cold,fast_hot` and `signoff sim --out
-   build/signoff/flipC signoff/giatherm.toml channel --corner typical`. The
+   build/signoff/flipC signoff/giatherm.toml channel --corner typical`, and
+   the channel at slow_cold and fast_hot and the startup bench at typical by
+   the same command. The
    figures before the change are those of the CI run of 2026-12-25. Each
    entry after the change gives typical, slow_cold and fast_hot. The drawn
    core's sign-off passed DRC, LVS, extraction, area, settling and its
@@ -964,8 +966,9 @@ in the circuit or bench. Figures name the simulation that showed them.
    ota_ac gain, dB                  73.608 to 74.546        74.13, 74.55, 73.61
    charge_balance mu_error          0.00093, 0.00047,       0.00078, 0.00071,
                                     0.00101                 0.00068
-   channel reading error, typical   3.003 C                 0.467 C
-   channel swap halves apart        0.0078                  0
+   channel reading error, C         0.139 to 3.003          0.467, 1.939, 2.397
+   channel swap halves apart        0.0078 (typical)        0, 0.0078, 0
+   startup, us                      14.803 to 15.202        14.803 (typical)
    ===============================  ======================  ======================
 
    The channel at typical counted 122 ones (61 in each half) and read
@@ -978,7 +981,9 @@ in the circuit or bench. Figures name the simulation that showed them.
    loop's sense, but that one bit does not. The largest v1 was 95.5 mV
    before the swap and 98.4 mV after it. With Cint2 not flipped, the same
    run gave the same count, and v2 reached 86.3 mV after the swap against
-   45.7 mV with the flip. The comparator still inverts its sense at swq,
+   45.7 mV with the flip. At slow_cold and fast_hot the flip and the one
+   inverted bit looked the same (v1 from -31.8 to +31.5 mV, then +102.9 mV
+   at slow_cold). The comparator still inverts its sense at swq,
    and a sense taken at the strobe would remove the inverted bit.
 
    The real-number model still negates v1 and v2 at the swap, so model_error
