@@ -43,10 +43,9 @@ vbsb     bsbs     0        {vdd}
 rbsb     bsbs     bs_b     1k
 
 *--- first integrator, loop broken at the OTA outputs -------------------------
-xsw      vbe_l vbe_h dip din dop don vip vin vop von sump sumn v1p v1n ia_sum
-+        ib_sum ia_out ib_out p1 p1b p1d p1db p2 p2b p2d p2db bs bs_b swap swq swqb
-+        rst vcm_in vcm_out vdd 0 int1_switches
-xcap     dip dop din don vip vop vin von ia_sum ib_sum ia_out ib_out 0 int1_caps
+xsw      vbe_l vbe_h dip din dop don vip vin vop von sump sumn v1p v1n p1 p1b p1d
++        p1db p2 p2b p2d p2db bs bs_b swap swq swqb rst vcm_in vdd 0 int1_switches
+xcap     dip dop din don vip vop vin von sump sumn v1p v1n 0 int1_caps
 xota1    sump     sumn     oap      oan      cmfb1    vbias1   ibias1   vdd      0   ota
 xcmfb1   v1p      v1n      cmfb1    vcm_out  vbias1   p1       p1b      p2       p2b vdd 0 cmfb
 
@@ -57,7 +56,7 @@ xcmfb1   v1p      v1n      cmfb1    vcm_out  vbias1   p1       p1b      p2      
 .include build/layout/int1_wiring.spice
 xwire    vbe_l vbe_h v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db bs bs_b swap swq swqb
 +        rst vcm_in vcm_out ibias1 vdd 0 dip din dop don vip vin vop von sump sumn
-+        ia_sum ib_sum ia_out ib_out cmfb1 vbias1 int1_wiring
++        cmfb1 vbias1 int1_wiring
 
 *--- loop-gain probes ---------------------------------------------------------
 * Series voltage and shunt current injection in turn, with equal or opposite
@@ -70,7 +69,7 @@ iinjn    0        v1n      dc 0 ac 0
 
 *--- second integrator as load ------------------------------------------------
 xnet2    v1p v1n sum2p sum2n v2p v2n cmpp cmpn p1 p1b p1d p1db p2 p2b p2d p2db
-+        rst swq swqb vcm_in vcm_out vdd 0 int2_network
++        rst vcm_in vcm_out vdd 0 int2_network
 xota2    sum2p    sum2n    v2p      v2n      cmfb2    vbias2   ibias2   vdd      0   ota
 xcmfb2   v2p      v2n      cmfb2    vcm_out  vbias2   p1       p1b      p2       p2b vdd 0 cmfb
 * comparator input

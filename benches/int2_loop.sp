@@ -33,12 +33,10 @@ rp2b     p2b      0        1k
 rp2d     p2d      vdd      1k
 rp2db    p2db     0        1k
 rrst     rst      0        1k
-rswq     swq      0        1k
-rswqb    swqb     vdd      1k
 
 *--- second integrator, loop broken at the OTA outputs ------------------------
 xnet2    v1p v1n sum2p sum2n v2p v2n cmpp cmpn p1 p1b p1d p1db p2 p2b p2d p2db
-+        rst swq swqb vcm_in vcm_out vdd 0 int2_network
++        rst vcm_in vcm_out vdd 0 int2_network
 xota2    sum2p    sum2n    oap      oan      cmfb2    vbias2   ibias2   vdd      0   ota
 xcmfb2   v2p      v2n      cmfb2    vcm_out  vbias2   p1       p1b      p2       p2b vdd 0 cmfb
 * comparator input

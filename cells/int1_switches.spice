@@ -6,8 +6,7 @@
 * Gate geometry: ad=as=w*0.34u, pd=ps=2*(w+0.34u), the kit's single-finger values.
 
 .subckt int1_switches vbe_l vbe_h dip din dop don vip vin vop von sump sumn outp
-+ outn ia_sum ib_sum ia_out ib_out p1 p1b p1d p1db p2 p2b p2d p2db bs bs_b swap
-+ swq swqb rst vcm_in vcm_out vdd vss
++ outn p1 p1b p1d p1db p2 p2b p2d p2db bs bs_b swap swq swqb rst vcm_in vdd vss
 
 *--- swap re-timing latch ------------------------------------------------------
 * Transparent in p1 only, so the input connections, the front end and the
@@ -116,49 +115,9 @@ xo_v2    vop   gvs   sump  vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p p
 xo_v3    von   gvc   vcm_in vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xo_v4    von   gvs   sumn  vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-*--- Cint flip enables ---------------------------------------------------------
-* Cint group a runs from sump to outn with swq low and from sumn to outp with
-* swq high, group b the other way round, each keeping its charge, so v1 turns
-* sign with the loop at the swap. The summing-node ends break before they
-* make, and on a rising swap keep falls from lx, ahead of swq, while flip
-* waits for swqb: both top plates float while the output ends change over,
-* so no overlap there can move Cint's charge.
-xn_k1    keep  lx    vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn_k2    keep  flip  vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn_k3    keep_s lx   vdd   vdd   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_k4    keep  flip  keep_s vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_f1    flip  swqb  vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn_f2    flip  keep  vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn_f3    flip_s swqb vdd   vdd   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_f4    flip  keep  flip_s vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-*--- Cint flip, summing-node end ---------------------------------------------------
-* NMOS at 4u, twice the Cs switch for twice the capacitance: about 0.55 kohm
-* near vcm_in at slow_cold.
-xf_s1    ia_sum keep sump  vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xf_s2    ib_sum flip sump  vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xf_s3    ib_sum keep sumn  vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xf_s4    ia_sum flip sumn  vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-*--- Cint flip, output end -----------------------------------------------------------
-* v1p and v1n sit near vdd/2, where a TG is weakest. At slow_cold a 4u/8u TG
-* with its well on vdd reached 19 kohm there and cost 20 deg of int1_loop
-* margin. Two fingers of 4u/8u, and the PMOS well on vcm_out to drop its body
-* effect, hold these under 3 kohm; the junctions forward-bias by at most the
-* output swing (about 0.25 V).
-xf_o1n   ib_out swqb outp  vss     sg13_lv_nmos w=8u  l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u  pd=17.36u
-xf_o1p   ib_out swq  outp  vcm_out sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=5.44p ps=16.76u pd=33.36u
-xf_o2n   ia_out swq  outp  vss     sg13_lv_nmos w=8u  l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u  pd=17.36u
-xf_o2p   ia_out swqb outp  vcm_out sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=5.44p ps=16.76u pd=33.36u
-xf_o3n   ia_out swqb outn  vss     sg13_lv_nmos w=8u  l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u  pd=17.36u
-xf_o3p   ia_out swq  outn  vcm_out sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=5.44p ps=16.76u pd=33.36u
-xf_o4n   ib_out swq  outn  vss     sg13_lv_nmos w=8u  l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u  pd=17.36u
-xf_o4p   ib_out swqb outn  vcm_out sg13_lv_pmos w=16u l=0.13u ng=2 as=3.04p ad=5.44p ps=16.76u pd=33.36u
-
 *--- reset -------------------------------------------------------------------------
 * Summing nodes to vcm_in and outputs shorted: Cint keeps its common-mode
-* charge, so the PMOS pair stays at its input common mode. Either flip state
-* leaves both Cint groups across a summing node and an output.
+* charge, so the PMOS pair stays at its input common mode.
 xr_in    rstb  rst   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xr_ip    rstb  rst   vdd   vdd   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xr_s1    sump  rst   vcm_in vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

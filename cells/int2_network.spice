@@ -8,7 +8,7 @@
 * Gate geometry: ad=as=w*0.34u, pd=ps=2*(w+0.34u).
 
 .subckt int2_network v1p v1n sum2p sum2n v2p v2n cmpp cmpn p1 p1b p1d p1db p2
-+ p2b p2d p2db rst swq swqb vcm_in vcm_out vdd vss
++ p2b p2d p2db rst vcm_in vcm_out vdd vss
 
 *--- sampling capacitors Cs2, 5 units a side -------------------------------------
 xc_s1    b2p   a2p   cap_cmim w=4u l=4u
@@ -23,28 +23,26 @@ xc_s9    b2n   a2n   cap_cmim w=4u l=4u
 xc_s10   b2n   a2n   cap_cmim w=4u l=4u
 
 *--- integrating capacitors Cint2, 10 units a side -------------------------------
-* Group a runs from sum2p to v2n with swq low and from sum2n to v2p with swq
-* high, group b the other way round, as Cint does in the first integrator.
-xc_i1    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i2    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i3    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i4    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i5    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i6    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i7    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i8    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i9    ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i10   ia2_sum ia2_out cap_cmim w=4u l=4u
-xc_i11   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i12   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i13   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i14   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i15   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i16   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i17   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i18   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i19   ib2_sum ib2_out cap_cmim w=4u l=4u
-xc_i20   ib2_sum ib2_out cap_cmim w=4u l=4u
+xc_i1    sum2p v2n   cap_cmim w=4u l=4u
+xc_i2    sum2p v2n   cap_cmim w=4u l=4u
+xc_i3    sum2p v2n   cap_cmim w=4u l=4u
+xc_i4    sum2p v2n   cap_cmim w=4u l=4u
+xc_i5    sum2p v2n   cap_cmim w=4u l=4u
+xc_i6    sum2p v2n   cap_cmim w=4u l=4u
+xc_i7    sum2p v2n   cap_cmim w=4u l=4u
+xc_i8    sum2p v2n   cap_cmim w=4u l=4u
+xc_i9    sum2p v2n   cap_cmim w=4u l=4u
+xc_i10   sum2p v2n   cap_cmim w=4u l=4u
+xc_i11   sum2n v2p   cap_cmim w=4u l=4u
+xc_i12   sum2n v2p   cap_cmim w=4u l=4u
+xc_i13   sum2n v2p   cap_cmim w=4u l=4u
+xc_i14   sum2n v2p   cap_cmim w=4u l=4u
+xc_i15   sum2n v2p   cap_cmim w=4u l=4u
+xc_i16   sum2n v2p   cap_cmim w=4u l=4u
+xc_i17   sum2n v2p   cap_cmim w=4u l=4u
+xc_i18   sum2n v2p   cap_cmim w=4u l=4u
+xc_i19   sum2n v2p   cap_cmim w=4u l=4u
+xc_i20   sum2n v2p   cap_cmim w=4u l=4u
 
 *--- adder capacitors --------------------------------------------------------------
 xc_a1    cmpp  e1p   cap_cmim w=4u l=4u
@@ -102,23 +100,6 @@ xa_s3n   e1n   p1db  v1n   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p p
 xa_s3p   e1n   p1d   v1n   vdd   sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa_s4n   e2n   p1db  v2p   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa_s4p   e2n   p1d   v2p   vdd   sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-*--- Cint2 flip ------------------------------------------------------------------
-* Gated straight from swq and swqb: an overlap at the change-over can only
-* move v2, which holds no count, and the loop's next decisions absorb it.
-* The output TGs see v2 near vdd/2, so their PMOS well sits on vcm_out.
-xf_s1    ia2_sum swqb sum2p vss    sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf_s2    ib2_sum swq  sum2p vss    sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf_s3    ib2_sum swqb sum2n vss    sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf_s4    ia2_sum swq  sum2n vss    sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xf_o1n   ib2_out swqb v2p  vss     sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xf_o1p   ib2_out swq  v2p  vcm_out sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xf_o2n   ia2_out swq  v2p  vss     sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xf_o2p   ia2_out swqb v2p  vcm_out sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xf_o3n   ia2_out swqb v2n  vss     sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xf_o3p   ia2_out swq  v2n  vcm_out sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xf_o4n   ib2_out swq  v2n  vss     sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xf_o4p   ib2_out swqb v2n  vcm_out sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 *--- reset -------------------------------------------------------------------------
 xr_in    rstb  rst   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -608,8 +608,8 @@ proc build_core {below above order} {
 # int1_caps
 #===============================================================================
 # The generator's site plan, row by row: xc_rRRcCC in the 8 x 16 core and
-# xd_ in the ring. Each Cint group's top plates take the outer tracks, with
-# vss between them and the bottom plates and Cint's output plates: a top
+# xd_ in the ring. Each side's summing node and top plates take the outer
+# tracks, with vss between them and the bottom plates and outputs: a top
 # plate beside an output track is a switched capacitor across Cint (a leak
 # of 11 % a cycle when dop ran beside outn), and one beside a bottom plate
 # adds to Cs or Cv alone and moves their ratio. The order flips every row so
@@ -629,8 +629,8 @@ for {set r -1} {$r <= 8} {incr r} {
     lappend rows [list c $items]
 }
 set cap_shield vss
-build_leaf int1_caps $rows {ia_sum dop vop vss ia_out dip vip vin din ib_out vss von don ib_sum} inside bottom \
-    {vip dip ia_out ib_out din vin vss ia_sum dop vop von don ib_sum}
+build_leaf int1_caps $rows {sump dop vop vss outn dip vip vin din outp vss von don sumn} inside bottom \
+    {vip dip outn outp din vin vss sump dop vop von don sumn}
 set cap_shield ""
 
 #===============================================================================
@@ -678,12 +678,8 @@ build_centred ota {
 # centre. In the channels and port spines the moving plates and outputs keep
 # apart from the top plates and summing nodes, with vss between them; vdd
 # sits between the OTA outputs only, and the digital spines beyond vcm_in,
-# away from the summing nodes. Cint's flip switches sit between the reset
-# switches of their own ends and their enable gates at the row ends. The
-# outputs, not Cint's output plates, run beside dip and vbe_l, since a plate
-# that flips with swq carries its coupling across the swap uncancelled; the
-# flip enables and vcm_out keep off vin. A second vss spine outside don
-# matches the one outside dop. vip and vin take the first and last places, each beside its
+# away from the summing nodes. A second vss spine outside don matches the one
+# outside dop. vip and vin take the first and last places, each beside its
 # own dVBE plate: every femtofarad from a VBE plate to another net draws
 # about 0.6 fC from vbe_l in each phase, which vbe_l has not recovered when
 # the plates open. A second vbe_h spine keeps the digital spines off vin.
@@ -703,20 +699,14 @@ build_centred int1_switches {
         {dev xg_vp1} {dev xg_vp2} {dev xg_vip} {tap vdd} {dev xg_cp1} {dev xg_cp2}
         {dev xg_cip} {dev xg_wp1} {dev xg_wp2} {dev xg_wip} {dev xr_ip}
         {tap vdd}}}
-    {n {{tap vss} {dev xn_k1} {dev xn_k2} {tap vss} {dev xs_d1n} {dev xs_d2n}
-        {dev xs_v1n} {dev xs_v2n} {dev xo_d1} {dev xo_d2} {dev xo_v1}
-        {dev xo_v2} {dev xr_s1} {dev xf_s1} {dev xf_s2} {tap vss} {dev xf_o1n}
-        {dev xf_o2n} {dev xr_on} {dev xf_o4n} {dev xf_o3n} {tap vss}
-        {dev xf_s4} {dev xf_s3} {dev xr_s2} {dev xo_v4} {dev xo_v3} {dev xo_d4}
-        {dev xo_d3} {dev xs_v3n} {dev xs_v4n} {dev xs_d4n} {dev xs_d3n}
-        {tap vss} {dev xn_f2} {dev xn_f1} {tap vss}}}
-    {p {{tap vdd} {dev xn_k3} {dev xn_k4} {tap vdd} {dev xs_d1p} {dev xs_d2p}
-        {dev xs_v1p} {dev xr_op} {gap 3.6} {tap vcm_out} {dev xf_o1p}
-        {dev xf_o2p} {dev xf_o4p} {dev xf_o3p} {tap vcm_out} {gap 3.6}
-        {dev xs_v4p} {dev xs_d4p} {dev xs_d3p} {tap vdd} {dev xn_f4}
-        {dev xn_f3} {tap vdd}}}
-} {} left top {vip dip outp ib_out vdd vcm_out ia_out outn vbe_l vbe_h vss dop vop
-    sump ia_sum ib_sum sumn von don vss keep flip keep_s flip_s vcm_in din vin vbe_h}
+    {n {{tap vss} {dev xs_d1n} {dev xs_d2n} {dev xs_v1n} {dev xs_v2n}
+        {dev xo_d1} {dev xo_d2} {dev xo_v1} {dev xo_v2} {dev xr_s1}
+        {tap vss} {dev xr_on} {tap vss} {dev xr_s2} {dev xo_v4} {dev xo_v3}
+        {dev xo_d4} {dev xo_d3} {dev xs_v3n} {dev xs_v4n} {dev xs_d4n}
+        {dev xs_d3n} {tap vss}}}
+    {p {{tap vdd} {dev xs_d1p} {dev xs_d2p} {dev xs_v1p} {dev xr_op}
+        {dev xs_v4p} {dev xs_d4p} {dev xs_d3p} {tap vdd}}}
+} {} left top {vip dip outp vdd outn vbe_l vbe_h vss dop vop sump sumn von don vss vcm_in din vin vbe_h}
 
 #===============================================================================
 # int1_core
@@ -726,16 +716,13 @@ build_centred int1_switches {
 # nets, the references, the moving plates, vss, then the top plates and
 # summing node of one side, vbias_cm, those of the other side and a vss
 # shield. dop and don must see the same capacitance to quiet nets, since the
-# summing-node common mode moves by several mV under supply ripple. Cint's
-# output plates sit inside the outputs, around cmfb: a clock beside a plate
-# that flips with swq gives an error that the swap no longer cancels (1.3 fF
-# from p2b to ib_out moved the charge ratio by 7e-4 at slow_cold). Each VBE
+# summing-node common mode moves by several mV under supply ripple. Each VBE
 # plate runs between two tracks of its own dVBE plate, the only neighbour
 # that draws nothing from vbe_l.
 build_core {xsw xota} {xcap xcmfb} {
     vbe_l vbe_h bs bs_b swap swq swqb rst vdd p1 p1b p1d p1db p2 p2b p2d
-    p2db ibias v1p ib_out cmfb ia_out v1n vcm_out vcm_in dip vip dip din vin din
-    vss dop vop ia_sum sump vbias_cm sumn ib_sum von don vss
+    p2db ibias v1p cmfb v1n vcm_out vcm_in dip vip dip din vin din vss dop vop
+    sump vbias_cm sumn von don vss
 }
 cellname delete (UNNAMED)
 writeall force

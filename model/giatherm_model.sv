@@ -202,34 +202,26 @@ module giatherm_model (
     endfunction
 
     //--- loop ----------------------------------------------------------------------
-    logic q;                     // latched comparator decision
-    logic swq;                   // swap, re-timed in p1
-    real  v1_strobe, v2_strobe;  // outputs at the end of p2, when strobe fires
+    logic q;            // latched comparator decision
+    logic swq;          // swap, re-timed in p1
+    real  v1_sampled;   // v1 as int2 samples it in p1
 
-    // The swap latch is transparent while clk is high (p1). When swq moves,
-    // both integrators' feedback capacitors trade places in the hold phase,
-    // so v1 and v2 change sign together with the loop and the loop's own
-    // state is kept.
-    always @(clk or swap) if (clk) begin
-        if (swq !== swap) begin
-            v1 = -v1;
-            v2 = -v2;
-        end
-        swq = swap;
-    end
+    // The swap latch is transparent while clk is high (p1).
+    always @(clk or swap) if (clk) swq = swap;
 
     assign bs   = q ^ swq;
     assign bs_b = ~bs;
 
     initial begin
-        q = 1'b0; v1 = 0.0; v2 = 0.0; v1_strobe = 0.0; v2_strobe = 0.0;
+        q = 1'b0; v1 = 0.0; v2 = 0.0; v1_sampled = 0.0;
         step_vbe = 0.0; step_dvbe = 0.0;
     end
 
-    // p2 ends: strobe on the feed-forward sum
+    // p2 ends: strobe on the feed-forward sum, then int2 samples v1 in p1.
     always @(posedge clk or posedge rst) begin
         if (rst) q <= 1'b0;
-        else     q <= (adder_v1 * v1_strobe - adder_v2 * v2_strobe + cmp_offset) > 0.0;
+        else     q <= (adder_v1 * v1 - adder_v2 * v2 + cmp_offset) > 0.0;
+        v1_sampled <= v1;
     end
 
     // The branch charges of both swap states are evaluated again only when
@@ -263,16 +255,13 @@ module giatherm_model (
         c_sel = bs ? cv : cs;
         feedback = 1.0 + (1.0 + c_sel / cint) / ota_gain;
         leak = (c_sel / cint) / ota_gain / feedback;
-        // int2 takes v1 as it stood through p1, after any flip
         if (rst) begin
             v1 = 0.0;
             v2 = 0.0;
         end else begin
-            v2 = v2 - int2_gain * v1;
             v1 = v1 * (1.0 - leak) + (bs ? step_vbe : step_dvbe) / feedback;
+            v2 = v2 - int2_gain * v1_sampled;
         end
-        v1_strobe = v1;
-        v2_strobe = v2;
     end
 
 endmodule

@@ -104,10 +104,10 @@ module model_run;
             convert(cycles);
 
             // Residue in counts: each half's ones differ from its balance by
-            // its v1 change over the step span. The swap inverts the steps
-            // and flips v1 with them, so v1_half drops out of the sum.
+            // its v1 change over the step span, and the swap negates the
+            // second half's.
             if (swap_off) residue = -v1_end / span;
-            else          residue =  v1_end / span;
+            else          residue = (v1_end - 2.0 * v1_half) / span;
             $fwrite(out, "case %0d %.3f %.4f %0d %0d %0d %0d %0d %.6f %.9e %.9e %.9f %.9f\n",
                     index, celsius, supply, code, cycles, ones, ones_low, ones_high,
                     residue, v1_half, v1_end, mu_low, mu_high);

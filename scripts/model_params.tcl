@@ -311,13 +311,13 @@ proc model_params::fit_trim {points} {
 # Each plate pair of the int1_caps leaf at 1 MHz, one plate driven and every
 # other pin held by a source whose current is read.
 proc model_params::caps_deck {header netlist} {
-    set pins {dip dop din don vip vop vin von ia_sum ib_sum ia_out ib_out}
+    set pins {dip dop din don vip vop vin von sump sumn outp outn}
     set deck "model parameters: first-integrator capacitors of the sample\n"
     append deck ".include $header\n.include $netlist\n\n"
     append deck "xcap    [join [lmap pin $pins {string cat n$pin}] " "] 0 int1_caps\n"
     foreach pin $pins { append deck [format "%-7s %-8s 0        dc 0 ac 0\n" v$pin n$pin] }
     append deck "\n.control\nset num_threads=1\n"
-    foreach {drive sense name} {dip dop cs_p din don cs_n vip vop cv_p vin von cv_n ia_sum ia_out cint_a ib_sum ib_out cint_b} {
+    foreach {drive sense name} {dip dop cs_p din don cs_n vip vop cv_p vin von cv_n sump outn cint_p sumn outp cint_n} {
         append deck "alter v$drive ac = 1\nac lin 1 1meg 1meg\n"
         append deck "let c = mag(i(v$sense)) / (2 * pi * 1e6)\n"
         append deck "echo \"cap $name \$&c\"\n"
@@ -335,12 +335,12 @@ proc model_params::read_caps {log} {
             dict set caps $name $value
         }
     }
-    foreach name {cs_p cs_n cv_p cv_n cint_a cint_b} {
+    foreach name {cs_p cs_n cv_p cv_n cint_p cint_n} {
         if {![dict exists $caps $name]} { error "model_params: no capacitor $name in the log" }
     }
     set cs   [expr {([dict get $caps cs_p] + [dict get $caps cs_n]) / 2}]
     set cv   [expr {([dict get $caps cv_p] + [dict get $caps cv_n]) / 2}]
-    set cint [expr {([dict get $caps cint_a] + [dict get $caps cint_b]) / 2}]
+    set cint [expr {([dict get $caps cint_p] + [dict get $caps cint_n]) / 2}]
     set alpha [expr {$cs / $cv}]
     if {$alpha < 8 || $alpha > 12 || $cint / $cs < 1.5 || $cint / $cs > 2.5} {
         error "model_params: implausible capacitors: Cs $cs, Cv $cv, Cint $cint"

@@ -185,7 +185,7 @@ test caps-missing {a log without every capacitor fails} -body {
 } -returnCodes error -match glob -result {*no capacitor cv_n*}
 
 test caps-known {the capacitors are the means of the two sides} -body {
-    lmap value [model_params::read_caps "cap cs_p 4.9e-13\ncap cs_n 5.1e-13\ncap cv_p 4.9e-14\ncap cv_n 5.1e-14\ncap cint_a 9.8e-13\ncap cint_b 1.02e-12\n"] {
+    lmap value [model_params::read_caps "cap cs_p 4.9e-13\ncap cs_n 5.1e-13\ncap cv_p 4.9e-14\ncap cv_n 5.1e-14\ncap cint_p 9.8e-13\ncap cint_n 1.02e-12\n"] {
         format %.3e $value
     }
 } -result {5.000e-13 5.000e-14 1.000e-12}
