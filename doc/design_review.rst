@@ -208,10 +208,12 @@ failing case, its fix and the test or run that covers it now.
      - The charge_balance bench on the extracted core against the same
        deck's DC front end, own row charge_balance_mu at 0.0005. After the
        wiring fix it read 0.00041, 0.00130 and 0.00037 at typical,
-       slow_cold and fast_hot; with the faster front-end nodes of T2 it
-       reads 0.00093, 0.00047 and 0.00101, so the row stands in
-       signoff/pending. The model takes each branch's charge from the same
-       deck.
+       slow_cold and fast_hot, and 0.00093, 0.00047 and 0.00101 with the
+       faster front-end nodes of T2. Breakpoints after each clk edge now
+       make the deck read each swap half as at reltol 1e-4 (doc/failures.rst
+       8.6): 0.00081, 0.000665 and 0.000858, so the row stands in
+       signoff/pending. The flipped core of section 4 read 0.00023 to
+       0.000347. The model takes each branch's charge from the same deck.
    * - T2
      - At trim code 0 and 85 C the front end is still settling when the
        switches open (vbe_l about 6.5 pF behind 14.5 kohm, vbe_h 48 pF
@@ -243,10 +245,10 @@ failing case, its fix and the test or run that covers it now.
        OTA alone would have kept the state's sign but given up the swap's
        cancellation of the drawn core's input-side asymmetries (its halves
        differ by about 0.005 in charge ratio), so both integrators' feedback
-       capacitors now flip with swq instead (doc/failures.rst 8.7, section 4
-       below). On the model at typical the largest residue fell from 0.233
-       to 0.090 C, the same as with swap held low, and its share of the
-       error after trim from 0.147 to 0.056 C.
+       capacitors were flipped with swq instead (doc/failures.rst 8.7,
+       section 4 below). That took the residue's share to 0.076 C at worst,
+       but the ripple row fell under 45 dB in 10 of 17 runs, so the flip was
+       taken out again. The residue stands in signoff/pending.
      - model_error prints the residue's share of the error after trim
        (residue_share_c) and the largest residue with the swap as built and
        with it held low (residue_largest_c, residue_largest_no_swap_c) at
@@ -296,10 +298,12 @@ failing case, its fix and the test or run that covers it now.
 4. Reading of the flipped integrating capacitors
 ================================================
 
-The swap now also flips both integrators' feedback capacitors (T3). The
-changed scheme was read for faults at the swap and at reset, on the
-schematics of int1_switches and int2_network and the channel runs of
-doc/failures.rst 8.7. The table lists what the reading found.
+A swap that also flips both integrators' feedback capacitors (T3) was
+built and read for faults at the swap and at reset, on the schematics of
+int1_switches and int2_network and the channel runs of doc/failures.rst
+8.7. The table lists what the reading found. The CI run of that circuit
+then showed the ripple row under 45 dB (F7), and the flip was taken out
+again, so these findings describe a circuit that is not in the macro now.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +365,10 @@ doc/failures.rst 8.7. The table lists what the reading found.
      - medium
      - One per cent of the area is left for any later change to the core.
      - The core_area row of the drawn core's sign-off.
+   * - F7
+     - The ripple row on the flipped core.
+     - high
+     - 43.46 to 52.63 dB over 17 runs of the CI, 10 of them under 45 dB,
+       about 10 dB below the unflipped core. Not read before the CI run;
+       the wells on vcm_out (F4) are the first suspect.
+     - The ripple row; the flip is out of the macro until it is met.

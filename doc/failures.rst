@@ -1137,6 +1137,38 @@ in the circuit or bench. Figures name the simulation that showed them.
    650.3478 and 283.3268 on the changed core against the 649.2198 and
    282.8608 of the committed one.
 
+   A whole CI run on a fresh clone of the flipped circuit (commit 8dc621d,
+   2026-12-25, 42 minutes on 8 cores beside other runs, 278.7 CPU-minutes)
+   gave these figures. The drawn core's sign-off passed.
+
+   ==================================  ==========================================
+   row                                 figure
+   ==================================  ==========================================
+   ripple_rejection                    43.46 to 52.63 dB in 17 runs, 10 of them
+                                       under 45 dB (slow_cold 43.46 to 52.63,
+                                       fast_hot 44.07 to 45.49, typical 44.28
+                                       to 47.27); typical sample 5 stopped with
+                                       'timestep too small' at 2.8022 us
+   temperature_error                   0.299 to 0.687 C in 17 runs; in
+                                       slow_cold sample 4 the charge deck's
+                                       operating point at -40 C failed
+   residue's share of the error        0.007 to 0.076 C
+   charge_balance_mu                   0.00023 to 0.000347 (met)
+   model_agreement_halves              0.000135 to 0.00034 (met)
+   function                            0.044 C at typical, 2.798 C at worst
+   int1_loop differential              82.67 deg at worst
+   ==================================  ==========================================
+
+   The flip takes off the residue and, with its rerouted plates, most of
+   the charge-ratio error of T1, but the ripple row fell by about 10 dB
+   against the same bench on the unflipped core (54.05 dB at worst, 7.8), so
+   the flip was taken out again and the circuit is that of 7.8. The cause
+   was not found. The likely paths are the output TGs' PMOS wells on
+   vcm_out, which is vdd/2 through 123 kohm and 2 pF and so follows the
+   ripple, with junctions to v1p, v1n and the Cint plates, and the Cint
+   plate nets that now run through the switch leaf. The ripple bench was
+   not run on the flipped core before the CI run.
+
 9. Run time
 ===========
 
