@@ -1259,3 +1259,31 @@ in the circuit or bench. Figures name the simulation that showed them.
    the grid the points set the cost, whatever the method or tolerance. No
    tolerance lever was found for the whole-channel runs, which stay at about
    15 CPU-minutes each.
+
+9.3 Where the CI's time goes
+   The CI run of 2026-12-25 on a fresh clone of commit 388dda9 used 257.0
+   CPU-minutes in 39 minutes on 8 cores. The table sums ngspice's own
+   counts from the run logs of that run (elapsed time of each ngspice run,
+   and for the model's commands the CPU time that they print for their
+   simulations), bench by bench over every corner and sample.
+
+   ====================  ====  ===========  =====================
+   bench                 runs  CPU minutes  Newton iterations
+   ====================  ====  ===========  =====================
+   ripple                18    73.4         1.43 million
+   channel_model         3     51.7         (not counted)
+   channel               3     51.1         1.05 million
+   model_error           18    30.7         (not counted)
+   comparator_decision   3     10.5         1.17 million
+   startup               3     9.8          0.19 million
+   int1_settle           3     3.8          0.10 million
+   phase_timing          3     1.9          0.41 million
+   charge_balance        3     1.6          0.03 million
+   ====================  ====  ===========  =====================
+
+   The planted faults run comparator_decision and phase_timing again at the
+   three corners (about 12 CPU-minutes), and the drawn core's sign-off,
+   the extractions, `make generated` (one model run, 2.3 minutes) and the
+   small AC and DC benches take the rest. comparator_decision runs at a
+   20 ps maximum step over 3.7 us, about 390 thousand iterations a run, and
+   is the cheapest lever left; it was not changed after this run.
