@@ -46,17 +46,15 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 ## 3. Results
 
 The tables below are spec/table.md of the two sign-off configurations, from
-one run of .ci/run on a fresh clone of commit 5a32265 (2026-12-25, 34
-minutes on 8 cores, 220.8 CPU-minutes against a budget of 185 for this
+one run of .ci/run on a fresh clone of commit 388dda9 (2026-12-25, 39
+minutes on 8 cores, 257.0 CPU-minutes against a budget of 185 for this
 stage). The drawn core's configuration ended in SIGNOFF PASS. The models
-configuration ended in SIGNOFF FAIL on two rows whose runs stopped with
-'timestep too small': one of the 18 ripple runs (slow_cold sample 6) and one
-of the 18 model runs (fast_hot sample 3, in its charge-balance deck at
--40 C). Both rows now stand in signoff/pending with their attempts
-(doc/failures.rst 7.7 and 8.5); every other row that the run did not meet
-was already there. The commits after that run change documents and the
-pending list, and merge repeated file and deck helpers of the model's
-scripts, which write the same decks and scaling as before.
+configuration ended in SIGNOFF FAIL only because two rows in
+signoff/pending, temperature_error and model_agreement_halves, were met in
+that run; those rows were then taken out of the list, which leaves it with
+the charge-balance row and the logic rows, so the same run reads SIGNOFF
+OPEN. The commits after that run change documents and the pending list
+only.
 
 In the models configuration the first-integrator core is simulated from its
 flat extraction wherever a bench takes the whole core (channel,
@@ -69,13 +67,15 @@ whose parameters are simulated by the same command at each corner and
 sample. "Worst" is the worst corner or mismatch sample of the typical,
 slow_cold and fast_hot runs.
 
-In short: the whole channel reads within 3.01 C untrimmed at every corner
-and agrees with the model within 0.004 in its 256-cycle mean; the ripple row
-holds at every 20 ns phase of the 1 MHz ripple in the 17 runs that finished
-(53.32 dB at worst); on the model the error after one-point trim is 0.42 to
-0.85 C in the 17 model runs that finished, against 2.0 C; the drawn core's
-charge ratio is within 0.0005 of its DC front end only at slow_cold; and a
-whole-channel run takes about 15 CPU-minutes (doc/failures.rst 9.1).
+In short: the whole channel reads within 2.94 C untrimmed at every corner
+and agrees with the model within 0.008 in its 256-cycle mean and within
+6e-5 in each swap half's charge balance; the ripple row holds at every 20 ns
+phase of the 1 MHz ripple with the bitstream from the transistor comparator
+(54.05 dB at worst); on the model the error after one-point trim is 0.40 to
+0.89 C over all 18 runs, against 2.0 C; the drawn core's charge ratio is
+0.00067 to 0.00086 above its DC front end, against the project's 0.0005;
+and the run needs 257 CPU-minutes, more than two cores finish in the CI's
+120 minutes (signoff/pending, ci_cpu_budget).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,17 +84,17 @@ whole-channel run takes about 15 CPU-minutes (doc/failures.rst 9.1).
 | first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 86.117 | deg | fast_hot | 86.117 | 88.884 | met on the schematic |
 | first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 88.305 | deg | slow_cold | 88.305 | 91.848 | met on the schematic |
 | first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 131.16 | ns | fast_hot | 126.23 | 131.16 | met on the schematic |
-| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 |  | dB |  |  |  | not measured |
-| stretch goal of the same figure | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 3.003 | C | typical | 3.003 | 3.003 | met on the schematic |
-| the same reading at every corner, at the corner's own temperature | at most 10 | 3.003 | C | typical | 0.139 | 3.003 | met on the schematic |
+| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 54.05 | dB | fast_hot sample 1 | 54.05 | 58.02 | met on the schematic |
+| stretch goal of the same figure | at least 60 | 54.05 | dB | fast_hot sample 1 | 54.05 | 58.02 | missed on the schematic (stretch) |
+| untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 2.937 | C | typical | 2.937 | 2.937 | met on the schematic |
+| the same reading at every corner, at the corner's own temperature | at most 10 | 2.937 | C | typical | 0.095 | 2.937 | met on the schematic |
 | average supply current of the whole channel while converting, on transistors | at most 180 | 130.73 | uA | typical | 130.73 | 130.73 | met on the schematic |
-| 256-cycle bitstream mean on transistors against the model's, fixed sensor input at 27 C | at most 0.02 | 0.0039062 |  | typical temp=27 | 0 | 0.0039062 | met on the schematic |
+| 256-cycle bitstream mean on transistors against the model's, fixed sensor input at 27 C | at most 0.02 | 0.0078125 |  | typical temp=27 | 0 | 0.0078125 | met on the schematic |
 | second integrator differential loop under integrating-phase load | at least 55 | 82.427 | deg | fast_hot | 82.427 | 87.811 | met on the schematic |
 | second integrator CMFB loop with its capacitors in the integrating-phase connection | at least 45 | 91.454 | deg | slow_cold | 91.454 | 92.269 | met on the schematic |
 | from a 10 us supply ramp with every capacitor discharged until both integrator output common modes are within 20 mV of their final values and the bitstream toggles | at most 20 | 15.202 | us | fast_hot | 14.803 | 15.202 | met on the schematic |
-| worst error from -40 to 85 C after one-point trim, on the model with parameters from this corner and mismatch sample | at most 2 |  | C |  |  |  | not measured |
-| stretch goal of the same figure | at most 1 |  | C |  |  |  | not measured (stretch) |
+| worst error from -40 to 85 C after one-point trim, on the model with parameters from this corner and mismatch sample | at most 2 | 0.888 | C | slow_cold sample 1 | 0.401 | 0.888 | met on the schematic |
+| stretch goal of the same figure | at most 1 | 0.888 | C | slow_cold sample 1 | 0.401 | 0.888 | met on the schematic (stretch) |
 | failed checks of the counter, trim and model bench | at most 0 |  |  |  |  |  | not measured |
 | outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
@@ -112,8 +112,8 @@ whole-channel run takes about 15 CPU-minutes (doc/failures.rst 9.1).
 | wrong decisions at +-1 mV, swap low and high | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | bs settled before the next p2 rises | at least 25 | 177.03 | ns | fast_hot | 177.03 | 178.78 | met on the schematic |
 | difference of the swap-low and swap-high half means of the 256-cycle run | at most 0.016 | 0.0078125 |  | typical | 0.0078125 | 0.0078125 | met on the schematic |
-| first-integrator charge ratio from its steps against the same deck's DC front end with alpha = 10, mean of the swap halves | at most 0.0005 | 0.00101 |  | fast_hot | 0.000471 | 0.00101 | missed on the schematic |
-| charge-balance mu of each swap half from the transistors' first-integrator steps against the model's, at 27 C | at most 0.0008 | 0.002593 |  | fast_hot temp=27 | 0.000122 | 0.002593 | missed on the schematic |
+| first-integrator charge ratio from its steps against the same deck's DC front end with alpha = 10, mean of the swap halves | at most 0.0005 | 0.000858 |  | fast_hot | 0.000665 | 0.000858 | missed on the schematic |
+| charge-balance mu of each swap half from the transistors' first-integrator steps against the model's, at 27 C | at most 0.0008 | 5.5e-05 |  | slow_cold temp=27 | 4.3e-05 | 5.5e-05 | met on the schematic |
 
 The drawn core's configuration (signoff/int1_core.toml) also passes DRC, LVS
 and extraction on the core and its four leaves, and its planted layout fault.
@@ -125,10 +125,6 @@ references, phase generator and int2 network as schematics around it.
 | first-integrator core, drawn | at most 30000 | 27380 | um2 | the bounding box of int1_core | 27380 | 27380 | met |
 | first integrator within 0.1% of a 0.4 V differential output step, extracted core | at most 180 | 131.16 | ns | fast_hot | 126.23 | 131.16 | met |
 
-The figures of the ripple and model rows that the run did not measure:
-the 17 ripple runs that finished gave 53.32 to 58.51 dB, and the 17 model
-runs 0.424 to 0.845 C after trim (typical 0.424 to 0.686, slow_cold 0.441 to
-0.845, fast_hot 0.470 to 0.614), with the 1.0 C stretch met in each of them.
 The project's own rule script (`make rules`) counts no LU.b or wide-metal
 spacing violation on the drawn core in the same run.
 
