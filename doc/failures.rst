@@ -1029,7 +1029,7 @@ in the circuit or bench. Figures name the simulation that showed them.
    the same, 30 cycles more before the counted   0.478730, 0.475918
    gear 1e-4, 2 ns step                          0.479600, 0.474826  44466
    gear 1e-2, 0.2 ns breakpoints over 2 ns       0.479594, 0.474822  9432
-   after each clk edge, 5 ns step (the deck now)
+   after each clk edge, 5 ns step (deck now)
    the same with a 2 ns step                     0.479598, 0.474826  12413
    the same with a 10 ns step                    0.479615, 0.474836  8602
    ============================================  ==================  ==========
