@@ -1044,7 +1044,9 @@ in the circuit or bench. Figures name the simulation that showed them.
    On the new deck the charge-balance row reads 0.00081 at typical, 0.000665
    at slow_cold and 0.000858 at fast_hot (signoff sim, 2026-12-25), against
    0.00093, 0.00047 and 0.00101 before: the met slow_cold figure of the old
-   deck came from its tolerance.
+   deck came from its tolerance. In the CI run of commit 388dda9 the model's
+   halves, taken from the new deck, agreed with the channel's within 4.3e-5
+   to 5.5e-5 at the three corners, and the row of each half is met.
 8.7 Integrating capacitors flipped with the swap
    The residue of 8.2 is removed in the circuit. The two Cint groups of the
    first integrator change places with swq, each keeping its charge and its
