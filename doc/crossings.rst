@@ -48,12 +48,14 @@ includes signoff/giatherm.toml and adds them.
 2. Results
 ==========
 
-Every figure is from the schematic with estimated wire loads, as of commit
-1daa91b, in one nominal run with no mismatch. Every figure that was measured
-meets its row. The comparator bench gave no figure at slow_cold_high
-(section 3). The lowest margin is the first integrator's differential phase
-margin at slow_cold_bcs, 65.8 degrees against 55, where the best-case
-capacitors raise its unity-gain frequency to 72.6 MHz.
+Every figure below was run on commit 82a924f, the circuit of the CI run of
+2026-12-25, in one nominal run with no mismatch, and every one meets its
+row. The benches see the drawn first-integrator core and its leaves
+through their extraction, as in the models configuration (int1_loop,
+int1_settle and ota_ac), and every other block as its schematic with
+estimated wire loads. The lowest margins are the strobe's clearance of p1
+at fast_hot_wcs, 0.21 ns against 0, and the first integrator's settling at
+fast_hot_wcs, 141.2 ns against 180.
 
 The table gives each figure that a row of the specification or of
 signoff/giatherm.toml judges, with that row's limit.
@@ -73,58 +75,58 @@ signoff/giatherm.toml judges, with that row's limit.
    * - headroom
      - headroom_mv
      - >= 100
-     - 325.86
-     - 266.71
+     - 325.85
+     - 266.72
      - 145.54
-     - 478.03
+     - 476.34
      - met
    * - ota_ac
      - dc_gain_db
      - >= 60
      - 77.036
      - 70.46
-     - 74.546
-     - 73.6
+     - 74.547
+     - 73.608
      - met
    * - int1_loop
      - pm_diff_deg
      - >= 55
-     - 76.798
-     - 72.084
-     - 65.779
-     - 74.176
+     - 87.102
+     - 86.250
+     - 88.837
+     - 86.184
      - met
    * - int1_loop
      - pm_cm_deg
      - >= 45
-     - 87.774
-     - 88.097
-     - 85.067
-     - 88.025
+     - 91.963
+     - 91.596
+     - 87.956
+     - 91.654
      - met
    * - int2_loop
      - pm_diff_deg
      - >= 55
-     - 84.16
-     - 80.471
-     - 84.54
-     - 81.945
+     - 84.636
+     - 82.608
+     - 86.493
+     - 83.224
      - met
    * - int2_loop
      - pm_cm_deg
      - >= 45
-     - 85.635
-     - 85.24
-     - 83.015
-     - 85.48
+     - 92.255
+     - 92.179
+     - 90.886
+     - 92.162
      - met
    * - int1_settle
      - settle_ns
      - <= 180
-     - 85.62
-     - 68.67
-     - 79.44
-     - 71.53
+     - 130.34
+     - 137.72
+     - 121.35
+     - 141.15
      - met
    * - phase_timing
      - p1_adv_ns
@@ -138,7 +140,7 @@ signoff/giatherm.toml judges, with that row's limit.
      - p2_adv_ns
      - 1.5 to 5
      - 2.4004
-     - 3.5577
+     - 3.5576
      - 3.3464
      - 2.8387
      - met
@@ -170,7 +172,7 @@ signoff/giatherm.toml judges, with that row's limit.
      - strobe_after_p2_ns
      - >= 0.2
      - 0.6272
-     - 0.7556
+     - 0.7555
      - 1.0266
      - 0.5495
      - met
@@ -193,135 +195,40 @@ signoff/giatherm.toml judges, with that row's limit.
    * - comparator_decision
      - decision_ns
      - <= 20
-     - none
-     - 1.367
-     - 6.0421
-     - 0.879
-     - no figure at slow_cold_high, met elsewhere
+     - 1.6038
+     - 1.361
+     - 6.0194
+     - 0.876
+     - met
    * - comparator_decision
      - errors
      - <= 0
-     - none
      - 0
      - 0
      - 0
-     - no figure at slow_cold_high, met elsewhere
+     - 0
+     - met
    * - comparator_decision
      - bs_setup_ns
      - >= 25
-     - none
+     - 176.12
      - 178.86
      - 178.78
      - 177.03
-     - no figure at slow_cold_high, met elsewhere
+     - met
 
-The benches also print the figures below, which no row judges. The offset
-vos_mv is zero within the solver's tolerance, since the runs have no
-mismatch.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 18 16 16 16 16
-
-   * - bench
-     - figure
-     - slow_cold_high
-     - fast_hot_low
-     - slow_cold_bcs
-     - fast_hot_wcs
-   * - headroom
-     - vbe_h_mv
-     - 770.96
-     - 586.23
-     - 758.41
-     - 604.28
-   * - headroom
-     - i_8x_ua
-     - 59.028
-     - 58.125
-     - 54.234
-     - 60.209
-   * - ota_ac
-     - vos_mv
-     - -8.5064e-09
-     - -5.2409e-09
-     - 6.7777e-09
-     - 8.3049e-09
-   * - ota_ac
-     - ota_idd_ua
-     - 40.524
-     - 47.17
-     - 38.001
-     - 49.208
-   * - ota_ac
-     - bias_idd_ua
-     - 11.207
-     - 11.185
-     - 11.125
-     - 11.258
-   * - int1_loop
-     - ugf_mhz
-     - 48.255
-     - 44.127
-     - 72.578
-     - 39.368
-   * - int2_loop
-     - ugf_mhz
-     - 51.124
-     - 46.352
-     - 70.089
-     - 41.44
-   * - int1_settle
-     - step_mv
-     - 399.9
-     - 399.7
-     - 399.9
-     - 399.8
-   * - phase_timing
-     - idd_ua
-     - 13.051
-     - 10.982
-     - 10.624
-     - 13.589
-   * - comparator_decision
-     - idd_ua
-     - none
-     - 11.648
-     - 11.203
-     - 14.417
-
-The event times from which phase_timing and comparator_decision compute their
-intervals (the t\_ values, the output ranges v_bs and v_bs_b, and i_avg, which
-is idd_ua as a negative current in A) are kept in the run logs and are not
-repeated here.
-
-3. Comparator operating point at slow_cold_high
-===============================================
-
-At slow_cold_high the comparator_decision bench ended before its transient.
-Gmin stepping and source stepping failed for both operating points of the
-run. ngspice's transient fallback finished the first one, the bench's own
-``op``, and then failed with "timestep too small" on the initial point of the
-transient with nan node voltages, so the bench printed no figure. This is
-the operating-point fallback that the bench then had, which at this crossing
-failed outright. The circuit was not changed.
-
-The bench now gives the phase generator and the latch a
-starting state (``.nodeset`` with clk low and the latch precharged) and resets
-the adder nodes through transistor gates and it ran at all four crossings. At
-slow_cold_high it gave a decision time of 1.6038 ns, no wrong decision and a
-bitstream setup of 176.12 ns. At the other three crossings its figures were
-within 0.5 % of the table's, again with no wrong decision.
-
-4. Run
+3. Run
 ======
 
-The results were taken on 2026-12-24 with ``make crossings``, which runs
+The results were taken on 2026-12-25 with ``make crossings``, which runs
 ``signoff sim benches/crossings/crossings.toml BENCH --corner CROSSING`` for
 the seven benches, two benches at a time. Each log in build/crossings/ ends
 with the head of its deck. The heads show the kit's model sections (mos_ss or
 mos_ff, res, cap and hbt at wcs or bcs), ``.temp`` and the vdd parameter of
-every crossing, and no bench sets its own temperature or supply.
+every crossing, and no bench sets its own temperature or supply. The
+comparator bench gives the phase generator and the latch a starting state
+(``.nodeset``), which it has needed since an earlier run at slow_cold_high
+failed in its operating point.
 
-Not run at the crossings: mismatch samples, the ripple, start-up and
-whole-channel benches, and any extracted netlist.
+Not run at the crossings: mismatch samples, and the ripple, start-up,
+charge-balance and whole-channel benches.
