@@ -48,8 +48,8 @@ includes signoff/giatherm.toml and adds them.
 2. Results
 ==========
 
-Every figure below was run on commit 82a924f, the circuit of the CI run of
-2026-12-25, in one nominal run with no mismatch, and every one meets its
+Every figure below was run on the circuit and benches of commit 388dda9, the
+CI run of 2026-12-25, in one nominal run with no mismatch, and every one meets its
 row. The benches see the drawn first-integrator core and its leaves
 through their extraction, as in the models configuration (int1_loop,
 int1_settle and ota_ac), and every other block as its schematic with
