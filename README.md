@@ -145,7 +145,7 @@ From a fresh clone:
 `make channel` draws the first-integrator core first when build/layout/ is
 missing or older than its sources (about 15 s), since the drawn leaves are
 simulated from their extraction. The channel then runs 271 clock cycles on
-one thread in about 15 minutes and prints its figures: the count of ones,
+one thread in about 17 minutes and prints its figures: the count of ones,
 the bitstream mean of each swap half, the reading with the fixed scaling,
 its error against the simulated temperature, the supply current and the
 peak integrator swings, followed by the rows they answer. `make test` runs
