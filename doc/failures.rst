@@ -1288,4 +1288,10 @@ in the circuit or bench. Figures name the simulation that showed them.
    the extractions, `make generated` (one model run, 2.3 minutes) and the
    small AC and DC benches take the rest. comparator_decision runs at a
    20 ps maximum step over 3.7 us, about 390 thousand iterations a run, and
-   is the cheapest lever left; it was not changed after this run.
+   is the cheapest lever left; it was not changed after this run. A copy
+   of the bench with a 100 ps maximum step (`tran 100p 3700n`, signoff sim
+   at the three corners, 2026-12-25) read decision times of 1.429, 6.0018
+   and 0.852 ns at typical, slow_cold and fast_hot against 1.474, 6.0194 and
+   0.876 ns, no wrong decision, and a bitstream setup within 0.01 ns, in 93
+   to 96 thousand iterations and about 49 s a run. The planted comparator
+   fault was not run on that copy.
