@@ -1293,5 +1293,6 @@ in the circuit or bench. Figures name the simulation that showed them.
    at the three corners, 2026-12-25) read decision times of 1.429, 6.0018
    and 0.852 ns at typical, slow_cold and fast_hot against 1.474, 6.0194 and
    0.876 ns, no wrong decision, and a bitstream setup within 0.01 ns, in 93
-   to 96 thousand iterations and about 49 s a run. The planted comparator
+   to 96 thousand iterations and about 49 s a run, against about 390
+   thousand and 209 s a run in the CI. The planted comparator
    fault was not run on that copy.
