@@ -70,7 +70,9 @@ if op_ok eq 0
 end
 
 save vdd_blk strobe p2 bs bs_b i(Vdd)
-tran 20p 3700n
+* A 100 ps maximum step reads the decision within 0.05 ns of 20 ps in a
+* quarter of the iterations (doc/failures.rst 9.3).
+tran 100p 3700n
 * time points, Newton iterations and CPU time in the log
 rusage all
 let half = v(vdd_blk)[0]/2

@@ -1294,5 +1294,8 @@ in the circuit or bench. Figures name the simulation that showed them.
    and 0.852 ns at typical, slow_cold and fast_hot against 1.474, 6.0194 and
    0.876 ns, no wrong decision, and a bitstream setup within 0.01 ns, in 93
    to 96 thousand iterations and about 49 s a run, against about 390
-   thousand and 209 s a run in the CI. The planted comparator
-   fault was not run on that copy.
+   thousand and 209 s a run in the CI. The bench now runs at 100 ps. With
+   the planted comparator fault applied to a copy, it read 10 wrong
+   decisions at each corner (signoff sim at the three corners), as the
+   fault's check needs. With the fault's run this saves about 16
+   CPU-minutes of the CI, which was not run again after the change.

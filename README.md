@@ -53,8 +53,10 @@ configuration ended in SIGNOFF FAIL only because two rows in
 signoff/pending, temperature_error and model_agreement_halves, were met in
 that run; those rows were then taken out of the list, which leaves it with
 the charge-balance row and the logic rows, so the same run reads SIGNOFF
-OPEN. The commits after that run change documents and the pending list
-only.
+OPEN. The commits after that run change documents and the pending list,
+and the comparator bench's maximum step from 20 to 100 ps, which read its
+figures within 0.05 ns and its planted fault as before (doc/failures.rst
+9.3).
 
 In the models configuration the first-integrator core is simulated from its
 flat extraction wherever a bench takes the whole core (channel,
