@@ -1297,5 +1297,5 @@ in the circuit or bench. Figures name the simulation that showed them.
    thousand and 209 s a run in the CI. The bench now runs at 100 ps. With
    the planted comparator fault applied to a copy, it read 10 wrong
    decisions at each corner (signoff sim at the three corners), as the
-   fault's check needs. With the fault's run this saves about 16
-   CPU-minutes of the CI, which was not run again after the change.
+   fault's check needs. The CI run on a fresh clone of commit f0430d4, with
+   this change, used 239.3 CPU-minutes against 257.0.

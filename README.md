@@ -56,7 +56,10 @@ the charge-balance row and the logic rows, so the same run reads SIGNOFF
 OPEN. The commits after that run change documents and the pending list,
 and the comparator bench's maximum step from 20 to 100 ps, which read its
 figures within 0.05 ns and its planted fault as before (doc/failures.rst
-9.3).
+9.3). A second run of .ci/run on a fresh clone of commit f0430d4, which has
+that change, ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for
+the models configuration, with only the charge-balance row and the logic
+rows open, and used 239.3 CPU-minutes in 33 minutes on 8 cores.
 
 In the models configuration the first-integrator core is simulated from its
 flat extraction wherever a bench takes the whole core (channel,
