@@ -8,8 +8,8 @@ giatherm charge_balance: first-integrator steps under a fixed bitstream, both sw
 * reltol 1e-2 alone read each swap half up to 1e-3 from reltol 1e-4, because
 * its error is made in the steps across the clk edges. With breakpoints every
 * 0.2 ns over the 2 ns after each edge (vgrid) and a 5 ns maximum step, both
-* halves and their mean read within 6e-6 of reltol 1e-4, in fewer iterations
-* than without the grid.
+* halves and their mean read within 6e-6 of reltol 1e-4 at typical, in fewer
+* iterations than without the grid (doc/failures.rst 8.6).
 .options method=gear reltol=1e-2 klu
 
 .include cells/int1_core.spice
