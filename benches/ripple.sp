@@ -7,8 +7,10 @@ giatherm ripple: 50 mV, 1 MHz square supply ripple through 10 ohm at every phase
 * clean reference in the 2 us before the ripple starts at 8.2 us, then five
 * 2 us segments of a continuous 1 MHz square wave whose edges land 0, 20, 40,
 * 60 and 80 ns before a clk falling edge, which between them put an edge at
-* every 20 ns of the clock cycle. Stimulus: benches/ripple_stimulus.inc,
-* written by scripts/gen_ripple.tcl. Figures: benches/post/ripple.tcl.
+* every 20 ns of the clock cycle, and four segments that put a supply fall and
+* a supply rise 3 ns and 5 ns before a clk rise, where p2 falls. Stimulus:
+* benches/ripple_stimulus.inc, written by scripts/gen_ripple.tcl. Figures:
+* benches/post/ripple.tcl.
 *
 * Gear at reltol 1e-3 with KLU; this line comes after the configuration's
 * reltol 1e-4 and wins. Trap, and gear at reltol 2e-3, stopped with 'timestep
@@ -62,7 +64,7 @@ rt0    0     t0    1k
 .control
 save v(clk) v(bs) v(v1p) v(v1n) v(vrs) v(vsrc)
 * the end that benches/ripple_stimulus.inc states
-tran 20n 18.2u uic
+tran 20n 27u uic
 * time points accepted and rejected, Newton iterations and CPU time in the log
 rusage all
 let clk    = v(clk)

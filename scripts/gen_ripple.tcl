@@ -2,20 +2,30 @@
 #-------------------------------------------------------------------------------
 # gen_ripple.tcl  writes the ripple bench's clock and supply ripple
 #-------------------------------------------------------------------------------
-# Usage: tclsh scripts/gen_ripple.tcl ?X ...? > benches/ripple_stimulus.inc
+# Usage: tclsh scripts/gen_ripple.tcl ?X[:N] ...? > benches/ripple_stimulus.inc
 # With phases X (ns) given, only their segments are written, as the iref-line
-# runs (make iref-line) do for the worst phase.
+# runs (make iref-line) do for the worst phase. N is a segment's number of
+# edges, 4 unless given.
 #
 # The ripple is the specification's stimulus, a 1 MHz, 50 mV square wave with
-# 1 ns edges, in five segments of 2 us. Within a segment the wave is
-# continuous and its edges land x ns before a clk falling edge, and so also
-# 100 - x and 200 - x ns after one and x + 100 ns before one (edges are 500 ns
-# apart against a 400 ns clock). x steps by 20 ns from segment to segment, so
-# the five segments put an edge at every 20 ns of the clock cycle; the half
-# period at each joint is 480 ns. The last edge before each clk rise lands
-# 100 ns later in every cycle of a segment (mod 500 ns), so the 25 cycles whose
-# integrating phase ends in the ripple see that edge at every 20 ns of its
-# 500 ns range, each once, with alternating sign.
+# 1 ns edges, in segments. Within a segment the wave is continuous and its
+# edges land x ns before a clk falling edge, and so also 100 - x and 200 - x
+# ns after one and x + 100 ns before one (edges are 500 ns apart against a
+# 400 ns clock). The first five segments, 2 us each, step x by 20 ns, so they
+# put an edge at every 20 ns of the clock cycle; the half period at each joint
+# is 480 ns. The last edge before each clk rise lands 100 ns later in every
+# cycle of a segment (mod 500 ns), so the 25 cycles whose integrating phase
+# ends in the ripple see that edge at every 20 ns of its 500 ns range, each
+# once, with alternating sign.
+#
+# Four more segments put a supply fall and a supply rise 3 ns and 5 ns before
+# a clk rise, just before p2 falls and its plates open (x = 103 and 105 give
+# the falls, 3 and 5 the rises, and also the same edges 3 and 5 ns before a clk
+# fall). An edge lands at the same phase only once in 2 us, so each case comes
+# once a run, and the bit of its integrating phase is the modulator's own. The
+# first of them has six edges, which keeps every joint within 400 to 500 ns and
+# moves the two falls 17 cycles apart. Every such edge follows at least two
+# half periods of 500 ns.
 #
 # The clock has the shape of benches/clock.inc's but is held high (p1) from the
 # start until the falling edge after clock_on, through the supply ramp. In p1
@@ -44,7 +54,7 @@ set ramp_to   1200
 set ramp_step 5
 set ripple_on 8000
 set segment   2000
-set phases    {0 20 40 60 80}
+set phases    {0 20 40 60 80 103:6 3 5 105}
 if {[llength $argv] > 0} { set phases $argv }
 set amplitude 0.025
 # The run ends one late sample (190 ns) after the clk rise that ends the last
@@ -95,12 +105,12 @@ foreach t [lsort -real -unique $points] { lappend grid "[ns $t] 0" }
 # Edge times of one segment: the first at or after its start that lands x ns
 # before a clk falling edge (falling edges at period/2 + k period), then every
 # 500 ns within the segment.
-proc segment_edges {start x period segment} {
+proc segment_edges {start x period count} {
     global clock_on
     set first [expr {$clock_on + $period / 2 - $x}]
     while {$first < $start} { incr first $period }
     set times {}
-    for {set t $first} {$t < $start + $segment} {incr t 500} { lappend times $t }
+    for {set k 0} {$k < $count} {incr k} { lappend times [expr {$first + 500 * $k}] }
     return $times
 }
 
@@ -110,9 +120,23 @@ set level 0.0
 set sign 1
 set start $ripple_on
 set count 0
-foreach x $phases {
-    set times [segment_edges $start $x $period $segment]
-    if {[llength $times] != 4} { error "gen_ripple: segment at $start ns holds [llength $times] edges" }
+set last ""
+foreach phase $phases {
+    lassign [split $phase :] x edges
+    if {$edges eq ""} { set edges 4 }
+    set times [segment_edges $start $x $period $edges]
+
+    # a segment of four edges takes 2 us; a longer one ends on the clk rise
+    # after its last edge
+    set length $segment
+    if {$edges != 4} {
+        set length [expr {$period * int(ceil(([lindex $times end] - $start + 1.0) / $period))}]
+    }
+    if {[lindex $times end] >= $start + $length} { error "gen_ripple: segment at $start ns overruns its [expr {$length / 1000.0}] us" }
+    if {$last ne "" && ([lindex $times 0] - $last < 400 || [lindex $times 0] - $last > 500)} {
+        error "gen_ripple: the joint at $start ns is [expr {[lindex $times 0] - $last}] ns, outside 400 to 500"
+    }
+
     foreach t $times {
         set next [expr {$sign * $amplitude}]
         lappend points "[ns $t] $level" "[ns [expr {$t + $edge}]] $next"
@@ -120,7 +144,8 @@ foreach x $phases {
         set sign [expr {-$sign}]
         incr count
     }
-    incr start $segment
+    set last [lindex $times end]
+    incr start $length
 }
 set stop [expr {$start + $tail}]
 
@@ -133,8 +158,9 @@ puts "* $ramp_step ns from $ramp_from to $ramp_to ns, through the supply ramp, a
 puts "* rising clk edge (from, to, step in ns):"
 foreach window $grid_windows { puts "*   [join $window {, }]" }
 puts "* Ripple: none until $ripple_on ns, then a 1 MHz, 50 mV square wave in"
-puts "* [llength $phases] segments of [expr {$segment / 1000.0}] us whose edges land x ns before a clk falling edge,"
-puts "* x = [join $phases {, }] ($count edges, the first from 0 to +25 mV)."
+puts "* [llength $phases] segments whose edges land x ns before a clk falling edge,"
+puts "* x = [join $phases {, }] (x:N for N edges, else 4 in 2 us;"
+puts "* $count edges, the first from 0 to +25 mV)."
 puts "* The bench's transient ends at [expr {$stop / 1000.0}] us."
 puts ""
 puts [pwl_source "vclk   clks  0    " $clock "r=[ns $repeat_at]"]

@@ -156,6 +156,45 @@ test ripple-bit-undefined {bs between the levels in a measured p2 fails} -body {
     ripple::measure [record_steps {} 100 0.0 0.0 0.6] 1.2
 } -returnCodes error -match glob -result {ripple: bs is at 0.600 V*neither bit}
 
+# 20 cycles, bits alternating 0 1 from cycle 0, and from cycle 12 on a ripple
+# step lead seconds before every clk rise: a fall into cycles 12, 14, ... (bit
+# 0) and a rise into cycles 13, 15, ... (bit 1).
+proc record_near {lead} {
+    set names {time clk bs v1d ripple}
+    foreach name $names { set col($name) {} }
+    set v 0.0
+    set level 0.0
+    set step [expr {400e-9 - $lead}]
+    set times [lsort -real -unique [list 0 1e-9 130e-9 190e-9 200e-9 201e-9 300e-9 \
+        [expr {$step - 1e-9}] $step [expr {$step + 1e-9}] 399e-9]]
+    for {set k 0} {$k < 20} {incr k} {
+        set t0 [expr {$k * 400e-9}]
+        set bit [expr {$k % 2}]
+        foreach dt $times {
+            if {$dt == 300e-9} { set v [expr {$v + ($bit ? -0.012 : 0.010)}] }
+            if {$k >= 12 && $dt >= $step + 1e-9} { set level [expr {$bit ? 0.025 : -0.025}] }
+            lappend col(time) [expr {$t0 + $dt}]
+            lappend col(clk) [expr {$dt >= 1e-9 && $dt <= 200e-9 ? 1.2 : 0.0}]
+            lappend col(bs) [expr {$bit ? 1.2 : 0.0}]
+            lappend col(v1d) $v
+            lappend col(ripple) $level
+        }
+    }
+    set d [dict create names $names]
+    foreach name $names { dict set d $name $col($name) }
+    return $d
+}
+
+test ripple-near-edge {steps 5 ns before the clk rise are counted by direction and bit} -body {
+    lassign [ripple::measure [record_near 5e-9] 1.2] worst spread count near
+    dict get $near
+} -result {rise,0 0 rise,1 3 fall,0 4 fall,1 0}
+
+test ripple-near-edge-far {steps 20 ns before the clk rise are not near} -body {
+    lassign [ripple::measure [record_near 20e-9] 1.2] worst spread count near
+    dict get $near
+} -result {rise,0 0 rise,1 0 fall,0 0 fall,1 0}
+
 test ripple-bench-end {the bench's transient ends where its stimulus says} -body {
     set fh [open [file join $root benches ripple.sp]]; set deck [read $fh]; close $fh
     set fh [open [file join $root benches ripple_stimulus.inc]]; set stim [read $fh]; close $fh

@@ -16,6 +16,11 @@
 # the rise instead, 60 ns or more after the edge, and the clean drift of v1d
 # from 130 to 190 ns (the mean over the clean cycles of the same bit) is taken
 # off.
+#
+# A cycle whose integrating phase ends within 10 ns after a ripple edge, that
+# is whose p2 falls just after a supply step, is counted by the step's
+# direction and the cycle's bit, so the log shows which of these cases a run
+# met.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -24,6 +29,7 @@ namespace eval ripple {
     variable early     130e-9
     variable late      190e-9
     variable guard     60e-9
+    variable near      10e-9
     variable gain      1.0
     variable amplitude 0.05
 }
@@ -56,15 +62,24 @@ proc ripple::bit {t bs t0 t1 vdd} {
     return [expr {$a > 0.5 * $vdd}]
 }
 
+# Direction of the ripple step at time t: rise or fall.
+proc ripple::direction {times values t} {
+    set before [wave::at $times $values [expr {$t - 2e-9}]]
+    set after  [wave::at $times $values [expr {$t + 2e-9}]]
+    return [expr {$after > $before ? "rise" : "fall"}]
+}
+
 # Returns {clean rippled}: clean is a list of {bit step drift}, with drift the
 # change of v1d from the early to the late sample at the end of the increment;
-# rippled is a list of {bit step start_moved end_moved previous_bit}, its
-# late samples not yet corrected.
+# rippled is a list of {bit step start_moved end_moved previous_bit near},
+# its late samples not yet corrected, with near the direction of a ripple step
+# in the 10 ns before the clk rise that ends its integrating phase, or empty.
 proc ripple::increments {data vdd} {
     variable reference
     variable early
     variable late
     variable guard
+    variable near
     set t [wave::column $data time]
     set v [wave::column $data v1d]
     set r [wave::column $data ripple]
@@ -113,7 +128,13 @@ proc ripple::increments {data vdd} {
                 if {$moved} { error "ripple: a clean sample was moved at $a" }
                 lappend clean [list $bit $step [lindex $sample 3]]
             } else {
-                lappend rippled [list $bit $step [lindex $previous 2] $moved $previous_bit]
+                set last ""
+                foreach step_time $steps {
+                    if {$step_time > $edge} break
+                    if {$step_time >= $edge - $near} { set last $step_time }
+                }
+                set direction [expr {$last eq "" ? "" : [ripple::direction $t $r $last]}]
+                lappend rippled [list $bit $step [lindex $previous 2] $moved $previous_bit $direction]
             }
             set previous_bit $bit
         }
@@ -153,23 +174,30 @@ proc ripple::measure {data vdd} {
     if {[llength $rippled] == 0} { error "ripple: no increment under ripple" }
 
     set worst 0.0
+    set near [dict create rise,0 0 rise,1 0 fall,0 0 fall,1 0]
     foreach item $rippled {
-        lassign $item bit step start_moved end_moved previous_bit
+        lassign $item bit step start_moved end_moved previous_bit direction
         # a late sample is brought back to the early instant
         if {$end_moved} { set step [expr {$step - $drift($bit)}] }
         if {$start_moved} { set step [expr {$step + $drift($previous_bit)}] }
         set worst [expr {max($worst, abs($step - $clean($bit)) * $gain)}]
+        if {$direction ne ""} { dict incr near $direction,$bit }
     }
     if {$worst <= 0} { error "ripple: no increment differs from the clean one" }
-    return [list $worst $spread [llength $rippled]]
+    return [list $worst $spread [llength $rippled] $near]
 }
 
 proc ripple::main {argv} {
     variable amplitude
     set path [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join [wave::env SIGNOFF_DIR] ripple.dat]}]
     set data [wave::read $path]
-    lassign [ripple::measure $data [wave::env SIGNOFF_VDD]] worst spread count
+    lassign [ripple::measure $data [wave::env SIGNOFF_VDD]] worst spread count near
     wave::figure ripple_samples     $count %d
+    foreach direction {rise fall} {
+        foreach bit {0 1} {
+            wave::figure near_${direction}_bit$bit [dict get $near $direction,$bit] %d
+        }
+    }
     wave::figure reference_spread_uv [expr {$spread * 1e6}] %.2f
     wave::figure worst_error_uv     [expr {$worst * 1e6}] %.2f
     wave::figure rejection_db       [expr {20 * log10($amplitude / $worst)}] %.2f
