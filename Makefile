@@ -127,8 +127,8 @@ $(CROSSING_RUNS): crossing-%:
 # Outside CI. The ripple bench at its worst phase (IREF_PHASE, ns before a clk
 # falling edge), corner and mismatch samples 1 to IREF_SAMPLES, with the iref
 # line's capacitance to vss at 1, 5 and 10 pF (doc/failures.rst 7.6). The
-# defaults are the worst of the CI figures: fast_hot sample 2, in the segment
-# whose edges land 0 ns before a clk falling edge. The deck is
+# defaults are the runs of that section: fast_hot samples 1 and 2, in the
+# segment whose edges land 0 ns before a clk falling edge. The deck is
 # benches/ripple.sp with that one segment of ripple and cref = {cline}.
 IREF_PHASE   ?= 0
 IREF_CORNER  ?= fast_hot

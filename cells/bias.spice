@@ -37,7 +37,7 @@ XMB2  ibias_ota2 iref vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4
 * a time constant of about 0.35 us. The cost is start-up: the sink pulls the
 * capacitor down by one gate-source voltage (0.6 V, 6 pC) before the mirrors
 * conduct, about 1.2 us at 5 uA. The line's charge still comes through the
-* diodes, and a line of more than about 5 pF fails the ripple row
+* diodes, and a line of 5 pF leaves the ripple row at its limit
 * (doc/failures.rst 7.6).
 XCD1  iref       vdd  cap_cmim w=57.7u l=57.7u
 XCD2  iref       vdd  cap_cmim w=57.7u l=57.7u

@@ -275,8 +275,9 @@ failing case, its fix and the test or run that covers it now.
        through a supply step (doc/failures.rst 7.3). `make iref-line` runs
        the worst phase and sample with the line at 1, 5 and 10 pF: 64 to
        82 uV, 195 to 235 uV and 300 to 353 uV, so the 10 pF line misses the
-       row and the macro's iref line must stay under about 5 pF or be
-       buffered (doc/failures.rst 7.6). The CI bench carries 2 pF.
+       row; on the present bench 5 pF is at the limit, and the macro's iref
+       line must stay near 2 pF or be buffered (doc/failures.rst 7.6). The
+       CI bench carries 2 pF.
      - The ripple row with a 2 pF iref line; the iref-line runs outside CI.
    * - T6
      - The ripple bench put the ripple's edges only 0, 5 and 20 ns before a
@@ -294,6 +295,13 @@ failing case, its fix and the test or run that covers it now.
        takes its bitstream from the transistor comparator in place of an
        ideal first-order loop, and all 18 runs met the row, 54.05 dB at
        worst (doc/failures.rst 7.8).
+   * - T7
+     - Supply steps 3 to 5 ns before p1 or p2 falls were not run. A
+       forced-bit copy was reported at 44.5 dB, not reproduced here.
+     - medium
+     - Four bench segments added; three circuit attempts not kept
+       (doc/failures.rst 7.10).
+     - The ripple row, 49.80 dB at worst.
 
 4. Reading of the flipped integrating capacitors
 ================================================

@@ -732,8 +732,16 @@ in the circuit or bench. Figures name the simulation that showed them.
    an on-die reference wire: a few millimetres of minimum-width metal (0.1 to
    0.2 fF/um to vss and neighbours) and the source's output capacitance stay
    within it. A reference brought in from a pad or a long route must be
-   buffered near the macro or held under about 5 pF; the macro's port
-   description should say so.
+   buffered near the macro.
+
+   On the bench with the segments of 7.10 and the whole bench at a 5 pF
+   line (cref = 5 pF, signoff sim, 2026-12-26), fast_hot samples 1 and 2
+   read 45.05 and 45.64 dB (279.6 and 261.2 uV) and slow_cold samples 1 and
+   2 45.44 and 46.90 dB, against 49.80 dB at worst with 2 pF. Their worst
+   cycles have an edge about 100 ns before the clk rise, the slow path of
+   this section, now met with both directions of the step. So 5 pF leaves
+   the row at its limit, and the port description asks for a line of about
+   2 pF, as in the bench, or a buffer near the macro.
 
 7.7 A ripple run stopped in the CI run
    In the CI run of 2026-12-25 on a fresh clone (commit 5a32265), 17 of the
@@ -859,6 +867,99 @@ in the circuit or bench. Figures name the simulation that showed them.
    (114 against 63 uV), so the slow nodes that the ramp leaves 8 us to
    settle are not at their switching steady state at the operating point
    either. The bench keeps the ramp.
+
+7.10 Supply steps a few ns before p1 or p2 falls
+   The bench's five segments put the ripple's edges at multiples of 20 ns
+   before a clk edge, so none landed in the few ns before the plates open.
+   A supply step there is taken by the integrator before vbe_l and vbe_h
+   have recovered from it, and the two nodes do not move alike: the first
+   integrator's input switches put about the same charge on both, the 513
+   fF from vdd to vbe_h makes up the difference only on average, and vbe_l
+   has an eighth of the capacitance. The bench now carries four more
+   segments with a supply fall and a supply rise 3 and 5 ns before a clk
+   rise, which also put the same edges 3 and 5 ns before a clk fall. On the
+   circuit as landed all 18 runs met the row (signoff sim, three corners,
+   six samples, 2026-12-26): typical 52.07 to 55.01 dB, slow_cold 49.80 to
+   52.29 dB, fast_hot 50.23 to 55.08 dB. The worst cycles are all of the
+   new kind, a step 3 to 5 ns before p1 or p2 falls with bs = 0, up to
+   161.9 uV at slow_cold sample 5 (a fall before p1 falls), against 99.1 uV
+   at worst on the old bench. Each such edge comes once a run, so the bit
+   of its cycle is the modulator's: over the 18 runs, cycles with bs = 0
+   and bs = 1 both met a rise in the 10 ns before a clk rise in 14 runs
+   (the first segment adds one 0.3 ns before it) and a fall in 11, and both
+   bits met both directions at every corner over its six samples.
+
+   A copy with the bitstream forced through resistors from a fixed second-
+   order pattern and a twin run without ripple (fast_hot, no mismatch, a
+   fall 5 ns before the clk rise) read 12 uV in a bs = 0 cycle at a pattern
+   density of 0.477, where v1d had walked to +250 to +400 mV, a state the
+   modulator does not reach (its v1d stays within -90 and +70 mV), and 116
+   and 124 uV at the density of the balance, 0.572, with dVBE 0.64 mV off
+   the twin's where p2 falls. A figure near 300 uV at this phase was not
+   reproduced here; the forced copies drive clk, rst, swap, trim and bs
+   from ideal sources through resistors, not from the kit's buffers.
+
+   The paths were split in such copies, one block at a time on a clean
+   supply (one nominal run and its twin each, 2026-12-26): before p2 falls
+   at fast_hot (a fall 5 ns before the clk rise, bs = 0) and before p1
+   falls at slow_cold (a fall or rise 3 ns before the clk fall, bs = 0;
+   these runs carried attempt 1's tail capacitor).
+
+   ========================================  ==============================================
+   copy                                      worst error, before p2 falls / before p1 falls
+   ========================================  ==============================================
+   all on the rippled supply                 110, 124 uV / 168 to 184 uV
+   front end and bias clean                  553, 558 uV / 557 to 568 uV
+   first integrator's switch leaf clean      256, 269 uV / 608 to 619 uV
+   first OTA and its CMFB clean              63, 76 uV / 270 to 281 uV
+   ========================================  ==============================================
+
+   With the front end clean, 1 ns after a 50 mV step vbe_l had moved by
+   2.57 mV and vbe_h by 0.43 mV before p2 falls, and by 1.53 and 0.21 mV
+   before p1 falls: the first integrator puts about 45 fF of supply
+   coupling on each node, of which the switch leaf's PMOS junctions on vdd
+   and its gates make about 40 fF by hand. In p2 with bs = 0 the OTA adds
+   more on vbe_l, since the summing nodes' common mode follows the OTA's
+   tail and reaches both nodes through Cs with equal charge. So the balance
+   that suits p2 leaves vbe_h overcompensated when p1 falls, and the best
+   value also moves with the corner. Three attempts were recorded:
+
+   ========================================  ==========================================
+   attempt                                   result
+   ========================================  ==========================================
+   1. 0.62 pF of MIM from the first OTA's    fast_hot 52.15 to 55.45 dB, slow_cold
+      tail to vss, drawn (holds the tail     46.29 to 50.88 dB (242.5 uV, a step before
+      through a step)                        p1 falls), typical: three of six runs
+                                             stopped with 'timestep too small' at npn
+                                             xfe.xqa1 2.3 ns after a clk rise (4.40,
+                                             12.00, 16.40 us); not kept
+   2. the balance capacitor alone, and with  forced copies at slow_cold and fast_hot,
+      the switch leaf's input PMOS in wells  513 and 216 fF each: the error of each
+      on vbe_h (by hand about 25 fF less on  case is linear in the capacitor, and the
+      each node)                             cases want 380 to 640 fF (290 to 550 fF
+                                             with the wells); by linear interpolation
+                                             the best single value leaves 129 uV (128
+                                             uV with the wells) against 184 uV now, no
+                                             gain in the spread, so not run on the
+                                             bench
+   3. the wells on vbe_h, 1.2 pF from the    slow_cold 50.61 to 54.86 dB, fast_hot
+      tail to vss and 320 fF of balance,     51.61 to 55.69 dB, typical: two of six
+      drawn (forced copies predicted 98 uV)  runs stopped in the same way (16.00, 17.20
+                                             us), the other four 52.14 to 59.13 dB; not
+                                             kept
+   ========================================  ==========================================
+
+   The figures of attempts 1 and 3 come from the bench as committed
+   (signoff sim, three corners, six samples, 2026-12-26), with DRC and LVS
+   of the drawn core clean. Attempt 3 gains 0.8 dB at slow_cold and 1.4 dB
+   at fast_hot, less than the spread of the samples, and a tail capacitor
+   stopped runs at the typical corner in both attempts, which a CI run
+   cannot pass. The circuit stays as landed, and the row stands met at
+   every phase that the bench now carries, 49.80 dB at worst. What would
+   remove the cause is a supply coupling into vbe_l and vbe_h in the ratio
+   of their capacitance in both phases, not a balance capacitor; the
+   summing nodes' common mode in p2 is the part that no capacitor to vdd
+   can balance. Not fixed yet.
 
 8. Model and trim
 =================

@@ -36,7 +36,7 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | input | reference current, 5 uA sunk from this pin; the line from the reference must stay under about 5 pF to vss or be buffered near the macro (10 pF misses the ripple row) |
+| iref | input | reference current, 5 uA sunk from this pin; the ripple row holds with 2 pF on the line from the reference to vss, and 5 pF leaves it at its limit, so a longer line must be buffered near the macro |
 | clk | input | 2.5 MHz clock; high is the sampling phase |
 | rst | input | holds both integrators and clears the latch; release it with clk high, before a falling edge |
 | swap | input | high for the second half of each conversion; changes on a rising clk edge |
