@@ -8,6 +8,13 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches post ripple.tcl]
 
+# A record as wave::read returns it, from the columns of a test builder.
+proc pack {names columns} {
+    set d [dict create names $names]
+    foreach name $names { dict set d $name [dict get $columns $name] }
+    return $d
+}
+
 # 20 cycles of 400 ns, clk high first. Bits alternate 0 1 from cycle 0; the
 # p2 of a cycle moves v1d by +10 mV for bit 0 and -12 mV for bit 1, plus
 # extra(k) in cycle k. Ripple of the given swing starts at 4.96 us. bs takes
@@ -43,9 +50,7 @@ proc record {extra swing {with_ripple 1} {delay 0}} {
             lappend col(ripple) $r
         }
     }
-    set d [dict create names $names]
-    foreach name $names { dict set d $name $col($name) }
-    return $d
+    return [pack $names [array get col]]
 }
 
 test ripple-known {0.5 mV in one sample is 40 dB} -body {
@@ -120,9 +125,7 @@ proc record_steps {extra offset spike slope {bs_level ""}} {
             lappend col(ripple) $r
         }
     }
-    set d [dict create names $names]
-    foreach name $names { dict set d $name $col($name) }
-    return $d
+    return [pack $names [array get col]]
 }
 
 test ripple-moved {a step within 60 ns before the early sample moves it to the late one} -body {
@@ -180,9 +183,7 @@ proc record_near {lead} {
             lappend col(ripple) $level
         }
     }
-    set d [dict create names $names]
-    foreach name $names { dict set d $name $col($name) }
-    return $d
+    return [pack $names [array get col]]
 }
 
 test ripple-near-edge {steps 5 ns before the clk rise are counted by direction and bit} -body {
