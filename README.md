@@ -46,20 +46,12 @@ The macro's top level is the subcircuit `giatherm` in cells/giatherm.spice.
 ## 3. Results
 
 The tables below are spec/table.md of the two sign-off configurations, from
-one run of .ci/run on a fresh clone of commit 388dda9 (2026-12-25, 39
-minutes on 8 cores, 257.0 CPU-minutes against a budget of 185 for this
-stage). The drawn core's configuration ended in SIGNOFF PASS. The models
-configuration ended in SIGNOFF FAIL only because two rows in
-signoff/pending, temperature_error and model_agreement_halves, were met in
-that run; those rows were then taken out of the list, which leaves it with
-the charge-balance row and the logic rows, so the same run reads SIGNOFF
-OPEN. The commits after that run change documents and the pending list,
-and the comparator bench's maximum step from 20 to 100 ps, which read its
-figures within 0.05 ns and its planted fault as before (doc/failures.rst
-9.3). A second run of .ci/run on a fresh clone of commit f0430d4, which has
-that change, ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for
-the models configuration, with only the charge-balance row and the logic
-rows open, and used 239.3 CPU-minutes in 33 minutes on 8 cores.
+one run of .ci/run on a fresh clone of commit a132dd8 (2026-12-26, 40
+minutes on 8 cores, 289.2 CPU-minutes against a budget of 185 for this
+stage). The drawn core's configuration ended in SIGNOFF PASS, and the
+models configuration in SIGNOFF OPEN, with only the charge-balance row and
+the logic rows open. The commits after that run change documents, the
+pending list and the ripple bench's tests.
 
 In the models configuration the first-integrator core is simulated from its
 flat extraction wherever a bench takes the whole core (channel,
@@ -75,12 +67,14 @@ slow_cold and fast_hot runs.
 In short: the whole channel reads within 2.94 C untrimmed at every corner
 and agrees with the model within 0.008 in its 256-cycle mean and within
 6e-5 in each swap half's charge balance; the ripple row holds at every 20 ns
-phase of the 1 MHz ripple with the bitstream from the transistor comparator
-(54.05 dB at worst); on the model the error after one-point trim is 0.40 to
-0.89 C over all 18 runs, against 2.0 C; the drawn core's charge ratio is
-0.00067 to 0.00086 above its DC front end, against the project's 0.0005;
-and the run needs 257 CPU-minutes, more than two cores finish in the CI's
-120 minutes (signoff/pending, ci_cpu_budget).
+phase of the 1 MHz ripple and with supply steps 3 and 5 ns before p1 and p2
+fall, with the bitstream from the transistor comparator (49.80 dB at worst,
+a supply fall 3 ns before p1 falls at slow_cold sample 5); on the model the
+error after one-point trim is 0.40 to 0.89 C over all 18 runs, against
+2.0 C; the drawn core's charge ratio is 0.00067 to 0.00086 above its DC
+front end, against the project's 0.0005; and the run needs 289
+CPU-minutes, more than two cores finish in the CI's 120 minutes
+(signoff/pending, ci_cpu_budget).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,8 +83,8 @@ and the run needs 257 CPU-minutes, more than two cores finish in the CI's
 | first integrator differential loop under integrating-phase load, extracted once drawn | at least 55 | 86.117 | deg | fast_hot | 86.117 | 88.884 | met on the schematic |
 | first integrator CMFB loop with its capacitors in the integrating-phase connection, extracted once drawn | at least 45 | 88.305 | deg | slow_cold | 88.305 | 91.848 | met on the schematic |
 | first integrator within 0.1% of a 0.4 V differential output step, extracted once drawn | at most 180 | 131.16 | ns | fast_hot | 126.23 | 131.16 | met on the schematic |
-| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 54.05 | dB | fast_hot sample 1 | 54.05 | 58.02 | met on the schematic |
-| stretch goal of the same figure | at least 60 | 54.05 | dB | fast_hot sample 1 | 54.05 | 58.02 | missed on the schematic (stretch) |
+| input-referred per-sample integrator error below a 50 mV, 1 MHz square VDD ripple through 10 ohm, worst mismatch sample, on the schematic | at least 45 | 49.8 | dB | slow_cold sample 5 | 49.8 | 55.08 | met on the schematic |
+| stretch goal of the same figure | at least 60 | 49.8 | dB | slow_cold sample 5 | 49.8 | 55.08 | missed on the schematic (stretch) |
 | untrimmed 256-cycle reading with the fixed linear scaling against the simulated temperature | at most 10 | 2.937 | C | typical | 2.937 | 2.937 | met on the schematic |
 | the same reading at every corner, at the corner's own temperature | at most 10 | 2.937 | C | typical | 0.095 | 2.937 | met on the schematic |
 | average supply current of the whole channel while converting, on transistors | at most 180 | 130.73 | uA | typical | 130.73 | 130.73 | met on the schematic |
@@ -113,9 +107,9 @@ and the run needs 257 CPU-minutes, more than two cores finish in the CI's
 | strobe rises after p2 falls, when v1 and v2 are final | at least 0.2 | 0.5495 | ns | fast_hot | 0.5495 | 1.0266 | met on the schematic |
 | strobe rises before p1 rises and resets the adder | at least 3 | 6.3294 | ns | fast_hot | 6.3294 | 7.369 | met on the schematic |
 | strobe falls before p1 rises, so the adder's reset cannot flip a decision | at least 0 | 0.2137 | ns | fast_hot | 0.2137 | 0.4438 | met on the schematic |
-| strobe rising to bs settled, 1 mV input | at most 20 | 6.0194 | ns | slow_cold | 0.876 | 6.0194 | met on the schematic |
+| strobe rising to bs settled, 1 mV input | at most 20 | 6.0018 | ns | slow_cold | 0.852 | 6.0018 | met on the schematic |
 | wrong decisions at +-1 mV, swap low and high | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| bs settled before the next p2 rises | at least 25 | 177.03 | ns | fast_hot | 177.03 | 178.78 | met on the schematic |
+| bs settled before the next p2 rises | at least 25 | 177.02 | ns | fast_hot | 177.02 | 178.77 | met on the schematic |
 | difference of the swap-low and swap-high half means of the 256-cycle run | at most 0.016 | 0.0078125 |  | typical | 0.0078125 | 0.0078125 | met on the schematic |
 | first-integrator charge ratio from its steps against the same deck's DC front end with alpha = 10, mean of the swap halves | at most 0.0005 | 0.000858 |  | fast_hot | 0.000665 | 0.000858 | missed on the schematic |
 | charge-balance mu of each swap half from the transistors' first-integrator steps against the model's, at 27 C | at most 0.0008 | 5.5e-05 |  | slow_cold temp=27 | 4.3e-05 | 5.5e-05 | met on the schematic |
