@@ -916,13 +916,14 @@ in the circuit or bench. Figures name the simulation that showed them.
 
    With the front end clean, 1 ns after a 50 mV step vbe_l had moved by
    2.57 mV and vbe_h by 0.43 mV before p2 falls, and by 1.53 and 0.21 mV
-   before p1 falls: the first integrator puts about 45 fF of supply
-   coupling on each node, of which the switch leaf's PMOS junctions on vdd
-   and its gates make about 40 fF by hand. In p2 with bs = 0 the OTA adds
-   more on vbe_l, since the summing nodes' common mode follows the OTA's
-   tail and reaches both nodes through Cs with equal charge. So the balance
-   that suits p2 leaves vbe_h overcompensated when p1 falls, and the best
-   value also moves with the corner. Three attempts were recorded:
+   before p1 falls: with about 1.5 pF on vbe_l, the first integrator puts
+   about 45 fF of supply coupling on each node, of which the switch leaf's
+   PMOS junctions on vdd and its gates make about 40 fF by hand. In p2 with
+   bs = 0 the OTA adds more on vbe_l, since the summing nodes' common mode
+   follows the OTA's tail and reaches both nodes through Cs with equal
+   charge. So the balance that suits p2 leaves vbe_h overcompensated when
+   p1 falls, and the best value also moves with the corner. Three attempts
+   were recorded:
 
    ========================================  ==========================================
    attempt                                   result
