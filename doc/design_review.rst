@@ -301,7 +301,7 @@ failing case, its fix and the test or run that covers it now.
      - medium
      - Four bench segments added; three circuit attempts not kept
        (doc/failures.rst 7.10).
-     - The ripple row, 49.80 dB at worst.
+     - The ripple row, 49.80 dB at worst (CI run of a132dd8).
 
 4. Reading of the flipped integrating capacitors
 ================================================
